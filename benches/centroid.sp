@@ -1,0 +1,91 @@
+ALCENT centroid, static, spot on each input
+* ----------------------------------------------------------------------
+* centroid.sp: operating-point centroid error and monotonicity
+* ----------------------------------------------------------------------
+
+.include spice/alcent.spice
+.include benches/fixture.spice
+
+* Supply and references
+vdd   vdd 0 {vdd}
+xref  vref_lo vref_hi vpd ibias itest 0  bench_references
+
+* Test mode off, selects and idle through 1 kohm
+vseloff selsrc 0 0
+videon  idlesrc 0 {vdd}
+rsel1 selsrc sel1 1k
+rsel2 selsrc sel2 1k
+rsel3 selsrc sel3 1k
+rsel4 selsrc sel4 1k
+rsel5 selsrc sel5 1k
+rsel6 selsrc sel6 1k
+rsel7 selsrc sel7 1k
+ridle idlesrc idle 1k
+
+* Photodiodes, 10 pA dark, 0.5 pF
+i1 in1 0 dc 10p
+i2 in2 0 dc 10p
+i3 in3 0 dc 10p
+i4 in4 0 dc 10p
+i5 in5 0 dc 10p
+i6 in6 0 dc 10p
+i7 in7 0 dc 10p
+cpd1 in1 0 0.5p
+cpd2 in2 0 0.5p
+cpd3 in3 0 0.5p
+cpd4 in4 0 0.5p
+cpd5 in5 0 0.5p
+cpd6 in6 0 0.5p
+cpd7 in7 0 0.5p
+
+* Device under test and its load
+xdut vdd 0 in1 in2 in3 in4 in5 in6 in7 vout vref_lo vref_hi vpd ibias itest
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent
+cload vout 0 5p
+
+.control
+set emax = 0
+set stepmin = 1e9
+set vprev = 0
+
+foreach k 1 2 3 4 5 6 7
+  alter i1 dc = 10p
+  alter i2 dc = 10p
+  alter i3 dc = 10p
+  alter i4 dc = 10p
+  alter i5 dc = 10p
+  alter i6 dc = 10p
+  alter i7 dc = 10p
+  alter i$k dc = 1n
+  op
+
+  * Ideal: nominal positions weighted by the input currents
+  let ibright = 1e-9
+  let idark = 10e-12
+  let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
+  let pk = 0.355 + ($k - 1) * 0.015
+  let ideal = (idark * (psum - pk) + ibright * pk) / (6 * idark + ibright)
+  let vo = v(vout)
+  let err = abs(vo - ideal) * 1e3
+  let vo_mv = vo * 1e3
+  let ideal_mv = ideal * 1e3
+  echo "vout_mv_$k = $&vo_mv"
+  echo "ideal_mv_$k = $&ideal_mv"
+  echo "error_mv_$k = $&err"
+  if err > $emax
+    set emax = $&err
+  end
+
+  if $k > 1
+    let rise = (vo - $vprev) * 1e3
+    if rise < $stepmin
+      set stepmin = $&rise
+    end
+  end
+  set vprev = $&vo
+end
+
+echo "error_mv = $emax"
+echo "step_min_mv = $stepmin"
+.endc
+.end

@@ -1,0 +1,118 @@
+ALCENT input loop stability, each input at 10 pA and 1 nA
+* ----------------------------------------------------------------------
+* input_loop.sp: phase margin of each active-input loop
+* ----------------------------------------------------------------------
+* Each loop is broken between in_k and the op-amp input sense_k by a
+* series voltage probe and a shunt current probe. The two injections give
+* Tv and Ti, and T = (Tv Ti - 1) / (Tv + Ti + 2), so the loading of either
+* side does not bias the result.
+
+.include spice/alcent.spice
+.include benches/fixture.spice
+
+* Supply and references
+vdd   vdd 0 {vdd}
+xref  vref_lo vref_hi vpd ibias itest 0  bench_references
+
+* Test mode off
+vseloff selsrc 0 0
+videon  idlesrc 0 {vdd}
+rsel1 selsrc sel1 1k
+rsel2 selsrc sel2 1k
+rsel3 selsrc sel3 1k
+rsel4 selsrc sel4 1k
+rsel5 selsrc sel5 1k
+rsel6 selsrc sel6 1k
+rsel7 selsrc sel7 1k
+ridle idlesrc idle 1k
+
+* Photodiodes
+i1 in1 0 dc 10p
+i2 in2 0 dc 10p
+i3 in3 0 dc 10p
+i4 in4 0 dc 10p
+i5 in5 0 dc 10p
+i6 in6 0 dc 10p
+i7 in7 0 dc 10p
+cpd1 in1 0 0.5p
+cpd2 in2 0 0.5p
+cpd3 in3 0 0.5p
+cpd4 in4 0 0.5p
+cpd5 in5 0 0.5p
+cpd6 in6 0 0.5p
+cpd7 in7 0 0.5p
+
+* Loop probes, all idle until selected
+vinj1 sense1 in1 dc 0 ac 0
+vinj2 sense2 in2 dc 0 ac 0
+vinj3 sense3 in3 dc 0 ac 0
+vinj4 sense4 in4 dc 0 ac 0
+vinj5 sense5 in5 dc 0 ac 0
+vinj6 sense6 in6 dc 0 ac 0
+vinj7 sense7 in7 dc 0 ac 0
+iinj1 0 sense1 dc 0 ac 0
+iinj2 0 sense2 dc 0 ac 0
+iinj3 0 sense3 dc 0 ac 0
+iinj4 0 sense4 dc 0 ac 0
+iinj5 0 sense5 dc 0 ac 0
+iinj6 0 sense6 dc 0 ac 0
+iinj7 0 sense7 dc 0 ac 0
+
+* Device under test, output loop closed
+xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
++ sense1 sense2 sense3 sense4 sense5 sense6 sense7
++ vout vout vref_lo vref_hi vpd ibias itest
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
+cload vout 0 5p
+
+.control
+set pmmin = 1000
+
+foreach k 1 2 3 4 5 6 7
+  foreach level 10p 1n
+    alter i$k dc = $level
+    op
+
+    * Voltage injection
+    alter @vinj$k[acmag] = 1
+    alter @iinj$k[acmag] = 0
+    ac dec 20 10m 10meg
+    set pv = $curplot
+    let tv = -v(in$k) / v(sense$k)
+
+    * Current injection
+    alter @vinj$k[acmag] = 0
+    alter @iinj$k[acmag] = 1
+    ac dec 20 10m 10meg
+    let iy = i(vinj$k)
+    let ti = iy / (1 - iy)
+
+    * Loop gain and crossing
+    let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+    let tdb = db(t)
+    let tph = cph(t) * 180 / pi
+    let fc = -1
+    meas ac fc when tdb=0 fall=1
+    let g1 = -1000
+    meas ac g1 find tdb at=1
+    if fc < 0
+      echo "input_loop: no unity crossing at input $k, $level"
+      let pm = -1000
+    else
+      meas ac phc find tph at=fc
+      let pm = 180 + phc
+    end
+    echo "pm_deg = $&pm"
+    echo "fc_hz = $&fc"
+    echo "gain_1hz_db = $&g1"
+    if pm < $pmmin
+      set pmmin = $&pm
+    end
+
+    alter @iinj$k[acmag] = 0
+    alter i$k dc = 10p
+  end
+end
+echo "pm_min_deg = $pmmin"
+.endc
+.end

@@ -1,0 +1,106 @@
+ALCENT output loop stability, spot on 1, 4, 7 and all dark
+* ----------------------------------------------------------------------
+* output_loop.sp: phase margin of the Vout loop with 5 pF
+* ----------------------------------------------------------------------
+* The loop is broken between the buffer output vout and the pair gates fb.
+* Spot 0 is the all-dark case.
+* The seven gates load vout about as much as the 5 pF, so a voltage probe
+* alone would misread the loop. Both injections are used, and
+* T = (Tv Ti - 1) / (Tv + Ti + 2).
+
+.include spice/alcent.spice
+.include benches/fixture.spice
+
+* Supply and references
+vdd   vdd 0 {vdd}
+xref  vref_lo vref_hi vpd ibias itest 0  bench_references
+
+* Test mode off
+vseloff selsrc 0 0
+videon  idlesrc 0 {vdd}
+rsel1 selsrc sel1 1k
+rsel2 selsrc sel2 1k
+rsel3 selsrc sel3 1k
+rsel4 selsrc sel4 1k
+rsel5 selsrc sel5 1k
+rsel6 selsrc sel6 1k
+rsel7 selsrc sel7 1k
+ridle idlesrc idle 1k
+
+* Photodiodes
+i1 in1 0 dc 10p
+i2 in2 0 dc 10p
+i3 in3 0 dc 10p
+i4 in4 0 dc 10p
+i5 in5 0 dc 10p
+i6 in6 0 dc 10p
+i7 in7 0 dc 10p
+cpd1 in1 0 0.5p
+cpd2 in2 0 0.5p
+cpd3 in3 0 0.5p
+cpd4 in4 0 0.5p
+cpd5 in5 0 0.5p
+cpd6 in6 0 0.5p
+cpd7 in7 0 0.5p
+
+* Loop probe
+vinj fb vout dc 0 ac 0
+iinj 0 fb dc 0 ac 0
+
+* Device under test, input loops closed
+xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
++ in1 in2 in3 in4 in5 in6 in7
++ vout fb vref_lo vref_hi vpd ibias itest
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
+cload vout 0 5p
+
+.control
+set pmmin = 1000
+
+foreach spot 1 4 7 0
+  if $spot > 0
+    alter i$spot dc = 1n
+  end
+  op
+
+  * Voltage injection
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 20 1 100meg
+  set pv = $curplot
+  let tv = -v(vout) / v(fb)
+
+  * Current injection
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 1 100meg
+  let iy = i(vinj)
+  let ti = iy / (1 - iy)
+
+  * Loop gain and crossing
+  let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
+  let fc = -1
+  meas ac fc when tdb=0 fall=1
+  if fc < 0
+    echo "output_loop: no unity crossing, spot $spot"
+    let pm = -1000
+  else
+    meas ac phc find tph at=fc
+    let pm = 180 + phc
+  end
+  echo "pm_deg = $&pm"
+  echo "fc_hz = $&fc"
+  if pm < $pmmin
+    set pmmin = $&pm
+  end
+
+  alter @iinj[acmag] = 0
+  if $spot > 0
+    alter i$spot dc = 10p
+  end
+end
+echo "pm_min_deg = $pmmin"
+.endc
+.end

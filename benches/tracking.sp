@@ -1,0 +1,104 @@
+ALCENT tracking, spot stepped over every input and back
+* ----------------------------------------------------------------------
+* tracking.sp: settled error and 10-90 % step time in the time domain
+* ----------------------------------------------------------------------
+
+.include spice/alcent.spice
+.include benches/fixture.spice
+
+* Supply and references
+vdd   vdd 0 {vdd}
+xref  vref_lo vref_hi vpd ibias itest 0  bench_references
+
+* Test mode off
+vseloff selsrc 0 0
+videon  idlesrc 0 {vdd}
+rsel1 selsrc sel1 1k
+rsel2 selsrc sel2 1k
+rsel3 selsrc sel3 1k
+rsel4 selsrc sel4 1k
+rsel5 selsrc sel5 1k
+rsel6 selsrc sel6 1k
+rsel7 selsrc sel7 1k
+ridle idlesrc idle 1k
+
+* Spot sequence 1 2 3 4 5 6 7 6 5 4 3 2 1, 10 ms a position, 1 us edges
+i1 in1 0 pwl(0 1n 10m 1n 10.001m 10p 120m 10p 120.001m 1n)
+i2 in2 0 pwl(0 10p 10m 10p 10.001m 1n 20m 1n 20.001m 10p 110m 10p 110.001m 1n 120m 1n 120.001m 10p)
+i3 in3 0 pwl(0 10p 20m 10p 20.001m 1n 30m 1n 30.001m 10p 100m 10p 100.001m 1n 110m 1n 110.001m 10p)
+i4 in4 0 pwl(0 10p 30m 10p 30.001m 1n 40m 1n 40.001m 10p 90m 10p 90.001m 1n 100m 1n 100.001m 10p)
+i5 in5 0 pwl(0 10p 40m 10p 40.001m 1n 50m 1n 50.001m 10p 80m 10p 80.001m 1n 90m 1n 90.001m 10p)
+i6 in6 0 pwl(0 10p 50m 10p 50.001m 1n 60m 1n 60.001m 10p 70m 10p 70.001m 1n 80m 1n 80.001m 10p)
+i7 in7 0 pwl(0 10p 60m 10p 60.001m 1n 70m 1n 70.001m 10p)
+cpd1 in1 0 0.5p
+cpd2 in2 0 0.5p
+cpd3 in3 0 0.5p
+cpd4 in4 0 0.5p
+cpd5 in5 0 0.5p
+cpd6 in6 0 0.5p
+cpd7 in7 0 0.5p
+
+* Device under test and its load
+xdut vdd 0 in1 in2 in3 in4 in5 in6 in7 vout vref_lo vref_hi vpd ibias itest
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent
+cload vout 0 5p
+
+.control
+save v(vout)
+tran 10u 130m 0 10u
+
+set emax = 0
+set risemax = 0
+set vprev = 0
+let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
+let idx = 0
+
+foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
+  let tend = (idx + 1) * 10e-3 - 20e-6
+  let tstep = idx * 10e-3
+  let vo = -1
+  meas tran vo find v(vout) at=$&tend
+  if vo < 0
+    echo "tracking: no reading at $&tend s"
+    let vo = 1e3
+  end
+
+  * Settled error at the end of the dwell
+  let pk = 0.355 + ($spot - 1) * 0.015
+  let ideal = (10e-12 * (psum - pk) + 1e-9 * pk) / (6 * 10e-12 + 1e-9)
+  let err = abs(vo - ideal) * 1e3
+  let vo_mv = vo * 1e3
+  echo "vout_mv = $&vo_mv"
+  echo "error_mv = $&err"
+  if err > $emax
+    set emax = $&err
+  end
+
+  * 10-90 % time of the step into this position
+  if idx > 0
+    let v10 = $vprev + 0.1 * (vo - $vprev)
+    let v90 = $vprev + 0.9 * (vo - $vprev)
+    let t10 = -1
+    let t90 = -1
+    meas tran t10 when v(vout)=$&v10 cross=1 td=$&tstep
+    meas tran t90 when v(vout)=$&v90 cross=1 td=$&tstep
+    if t10 < 0 or t90 < 0
+      echo "tracking: no step edge into position $spot"
+      let rise = 1e6
+    else
+      let rise = (t90 - t10) * 1e6
+    end
+    echo "rise_us = $&rise"
+    if rise > $risemax
+      set risemax = $&rise
+    end
+  end
+
+  set vprev = $&vo
+  let idx = idx + 1
+end
+
+echo "error_max_mv = $emax"
+echo "rise_max_us = $risemax"
+.endc
+.end

@@ -1,0 +1,87 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst: plan review findings and their cover
+.. ----------------------------------------------------------------------
+
+=====================
+ALCENT design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was recomputed or checked
+against the kit's model files, and the plan was changed as stated. The table
+gives each failing case, its severity, the fix and the row or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Pair offset taken with too small a matching constant. With 5.86 mV um
+       for pfet_01v8 a 50 um2 pair has 1.17 mV sigma, and the centroid at an
+       end position reaches 5.4 mV at 3.4 sigma.
+     - high
+     - Source-side pair devices and aggregator devices at least 200 um2
+       each, the 1:5 mirror term carried, budget taken at 3.4 sigma
+       (3.6 mV in all). Mismatch runs of the pair and the aggregator alone
+       record their sigma.
+     - centroid_error, 20 samples a corner
+   * - R2
+     - The seven feedback gates loaded the integrating node, and the step
+       from position 7 back to 6 at ff, 70 C took 313 to 368 us.
+     - high
+     - A unity-gain buffer inside the loop drives Vout. The integrating node
+       is outb with its own 2 pF. The 1:5 mirror gate stays at or below
+       0.1 pF.
+     - step_time, output_phase_margin
+   * - R3
+     - Start-up and dwell were read before the slew-limited input loops had
+       settled, and a cell that never starts moves Vout by only 3 mV.
+     - medium
+     - 10 ms dwell, start-up read at 60 ms, and the row startup_inputs
+       (every input within 20 mV of vpd).
+     - startup, startup_inputs, tracking, test_sweep
+   * - R4
+     - The default gmin of 1e-12 S adds 1.5 pA to each 10 pA dark input and
+       hides about 0.3 mV of end-position error.
+     - medium
+     - gmin = 1e-15 S and abstol = 1e-15 A in the configuration's spice
+       options. The operating-point table reports the junction current into
+       each input.
+     - every row; operating-point table
+   * - R5
+     - Run time left out extraction and the cost of planted faults.
+     - medium
+     - The aggregator fault is aimed at tracking_typical (one run). Each
+       bench's CPU time is measured at one corner.
+     - CI time of each landing; operating-point table
+   * - R6
+     - Once the array is drawn its wire estimates leave, and the rows would
+       run on a schematic with neither estimated nor extracted wiring.
+     - medium
+     - The array's layout key and C-only extraction go into the
+       configuration in the same change that deletes its cw_* capacitors.
+     - netlist column of the run's values table
+   * - R7
+     - At ff, 70 C, 1.98 V the op-amp output can fall out of saturation
+       before it reaches the follower gate of a dark input.
+     - high
+     - VGS of the follower at 10 pA plus VGS of the op-amp pair at 15 pA at
+       least 0.12 V at ff, 70 C: a narrow, long follower and an op-amp pair
+       sized for about 0.3 V at ss, 0 C.
+     - startup_inputs at ff; loop gain at 1 Hz printed by input_loop
+   * - R8
+     - A cell that goes dark is cut off for up to 10 ms, because its node
+       discharges at 18 mV/ms and the op-amp slews at 31 mV/ms.
+     - high
+     - 10 ms dwell in tracking and test_sweep, the error printed at the end
+       of each dwell, and the slew carried in the model.
+     - tracking, test_sweep, model_agreement (model not built yet)

@@ -1,0 +1,56 @@
+* ----------------------------------------------------------------------
+* alcent.spice: centroid IP, analog top level
+* ----------------------------------------------------------------------
+
+.include alcent_cell.spice
+.include alcent_array.spice
+
+* ======================================================================
+* Core with open loops
+* ======================================================================
+* sense1..sense7 and fb are brought out so that the loop benches can break
+* each input loop and the output loop on the real netlist.
+
+.subckt alcent_core vdd vss
++ in1 in2 in3 in4 in5 in6 in7
++ sense1 sense2 sense3 sense4 sense5 sense6 sense7
++ vout fb vref_lo vref_hi vpd ibias itest
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle
+
+* Cells and divider
+xarray vdd vss in1 in2 in3 in4 in5 in6 in7
++ sense1 sense2 sense3 sense4 sense5 sense6 sense7
++ vpd vref_lo vref_hi fb outa outb nbias inj
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7  alcent_array
+
+* Integrator and output buffer
+xagg  vss outa outb               alcent_aggregator
+xbuf  vdd vss outb vout pbias     alcent_buffer
+
+* Bias and test injection
+xbias vdd vss ibias nbias pbias   alcent_bias
+xinj  vss vpd itest idle inj      alcent_injector
+
+* Wire loads from the array to the output stage, about 100 um each
+cw_outb   outb   vss 15f
+cw_outa   outa   vss 15f
+cw_vout   vout   vss 15f
+cw_pbias  pbias  vss 15f
+
+.ends alcent_core
+
+* ======================================================================
+* Top level
+* ======================================================================
+
+.subckt alcent vdd vss
++ in1 in2 in3 in4 in5 in6 in7
++ vout vref_lo vref_hi vpd ibias itest
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle
+
+xcore vdd vss in1 in2 in3 in4 in5 in6 in7
++ in1 in2 in3 in4 in5 in6 in7
++ vout vout vref_lo vref_hi vpd ibias itest
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
+
+.ends alcent

@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------
+* alcent_cell.spice: one input channel of the centroid array
+* ----------------------------------------------------------------------
+
+.subckt alcent_cell vdd vss in sense vpd pos fb outa outb nbias inj sel
+
+* Active-input mirror
+xamp  vdd vss vpd sense gate nbias  alcent_opamp
+xfol  vdd vss gate in tail          alcent_follower
+
+* Tail-steered pair and test switch
+xpair vdd tail pos fb outa outb     alcent_pair
+xsw   vss sel inj in                alcent_switch
+
+* Wire loads inside the 40 um cell, about 0.15 fF per um of metal 1 and 2
+cw_in    in    vss 6f
+cw_gate  gate  vss 3f
+cw_tail  tail  vss 3f
+
+.ends alcent_cell
