@@ -14,7 +14,7 @@ CELLS := alcent_opamp alcent_follower alcent_pair alcent_switch \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/rtl/alcent_sequencer_cosim.vvp
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all netlists rtl sim test check-measure clean
 
 all: netlists rtl
 
@@ -49,7 +49,10 @@ $(COSIM): rtl/alcent_sequencer.sv tb/alcent_sequencer_cosim.sv
 sim: all
 	$(SIGNOFF) sim $(CONFIG) tracking --corner tt_27C_1v80
 
-test: all
+check-measure:
+	python3 tests/run_cases.py
+
+test: all check-measure
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 

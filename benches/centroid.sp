@@ -44,10 +44,7 @@ xdut vdd 0 in1 in2 in3 in4 in5 in6 in7 vout vref_lo vref_hi vpd ibias itest
 cload vout 0 5p
 
 .control
-set emax = 0
-set stepmin = 1e9
-set vprev = 0
-
+set vouts = ( )
 foreach k 1 2 3 4 5 6 7
   alter i1 dc = 10p
   alter i2 dc = 10p
@@ -58,34 +55,13 @@ foreach k 1 2 3 4 5 6 7
   alter i7 dc = 10p
   alter i$k dc = 1n
   op
-
-  * Ideal: nominal positions weighted by the input currents
-  let ibright = 1e-9
-  let idark = 10e-12
-  let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
-  let pk = 0.355 + ($k - 1) * 0.015
-  let ideal = (idark * (psum - pk) + ibright * pk) / (6 * idark + ibright)
-  let vo = v(vout)
-  let err = abs(vo - ideal) * 1e3
-  let vo_mv = vo * 1e3
-  let ideal_mv = ideal * 1e3
-  echo "vout_mv_$k = $&vo_mv"
-  echo "ideal_mv_$k = $&ideal_mv"
-  echo "error_mv_$k = $&err"
-  if err > $emax
-    set emax = $&err
-  end
-
-  if $k > 1
-    let rise = (vo - $vprev) * 1e3
-    if rise < $stepmin
-      set stepmin = $&rise
-    end
-  end
-  set vprev = $&vo
+  let vo_mv = v(vout) * 1e3
+  echo "vout_mv = $&vo_mv"
+  set vouts = ( $vouts $&v(vout) )
 end
 
-echo "error_mv = $emax"
-echo "step_min_mv = $stepmin"
+let ibright = 1e-9
+let idark = 10e-12
+source benches/measure/centroid.ctl
 .endc
 .end

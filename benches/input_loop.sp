@@ -66,7 +66,6 @@ xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 cload vout 0 5p
 
 .control
-set pmmin = 1000
 
 foreach k 1 2 3 4 5 6 7
   foreach level 10p 1n
@@ -74,45 +73,31 @@ foreach k 1 2 3 4 5 6 7
     op
 
     * Voltage injection
-    alter @vinj$k[acmag] = 1
-    alter @iinj$k[acmag] = 0
+    alter vinj$k acmag = 1
+    alter iinj$k acmag = 0
     ac dec 20 10m 10meg
     set pv = $curplot
     let tv = -v(in$k) / v(sense$k)
 
     * Current injection
-    alter @vinj$k[acmag] = 0
-    alter @iinj$k[acmag] = 1
+    alter vinj$k acmag = 0
+    alter iinj$k acmag = 1
     ac dec 20 10m 10meg
     let iy = i(vinj$k)
     let ti = iy / (1 - iy)
 
     * Loop gain and crossing
-    let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
-    let tdb = db(t)
-    let tph = cph(t) * 180 / pi
-    let fc = -1
-    meas ac fc when tdb=0 fall=1
-    let g1 = -1000
-    meas ac g1 find tdb at=1
-    if fc < 0
+    source benches/measure/loop_gain.ctl
+    if pm < -999
       echo "input_loop: no unity crossing at input $k, $level"
-      let pm = -1000
-    else
-      meas ac phc find tph at=fc
-      let pm = 180 + phc
     end
     echo "pm_deg = $&pm"
     echo "fc_hz = $&fc"
     echo "gain_1hz_db = $&g1"
-    if pm < $pmmin
-      set pmmin = $&pm
-    end
 
-    alter @iinj$k[acmag] = 0
+    alter iinj$k acmag = 0
     alter i$k dc = 10p
   end
 end
-echo "pm_min_deg = $pmmin"
 .endc
 .end

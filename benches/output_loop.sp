@@ -55,7 +55,6 @@ xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 cload vout 0 5p
 
 .control
-set pmmin = 1000
 
 foreach spot 1 4 7 0
   if $spot > 0
@@ -64,43 +63,31 @@ foreach spot 1 4 7 0
   op
 
   * Voltage injection
-  alter @vinj[acmag] = 1
-  alter @iinj[acmag] = 0
+  alter vinj acmag = 1
+  alter iinj acmag = 0
   ac dec 20 1 100meg
   set pv = $curplot
   let tv = -v(vout) / v(fb)
 
   * Current injection
-  alter @vinj[acmag] = 0
-  alter @iinj[acmag] = 1
+  alter vinj acmag = 0
+  alter iinj acmag = 1
   ac dec 20 1 100meg
   let iy = i(vinj)
   let ti = iy / (1 - iy)
 
   * Loop gain and crossing
-  let t = ({$pv}.tv * ti - 1) / ({$pv}.tv + ti + 2)
-  let tdb = db(t)
-  let tph = cph(t) * 180 / pi
-  let fc = -1
-  meas ac fc when tdb=0 fall=1
-  if fc < 0
+  source benches/measure/loop_gain.ctl
+  if pm < -999
     echo "output_loop: no unity crossing, spot $spot"
-    let pm = -1000
-  else
-    meas ac phc find tph at=fc
-    let pm = 180 + phc
   end
   echo "pm_deg = $&pm"
   echo "fc_hz = $&fc"
-  if pm < $pmmin
-    set pmmin = $&pm
-  end
 
-  alter @iinj[acmag] = 0
+  alter iinj acmag = 0
   if $spot > 0
     alter i$spot dc = 10p
   end
 end
-echo "pm_min_deg = $pmmin"
 .endc
 .end

@@ -45,10 +45,8 @@ cload vout 0 5p
 
 .control
 save v(vout)
-tran 10u 130m 0 10u
+tran 2u 130m 0 2u
 
-set emax = 0
-set risemax = 0
 set vprev = 0
 let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
 let idx = 0
@@ -70,35 +68,18 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
   let vo_mv = vo * 1e3
   echo "vout_mv = $&vo_mv"
   echo "error_mv = $&err"
-  if err > $emax
-    set emax = $&err
-  end
 
   * 10-90 % time of the step into this position
   if idx > 0
-    let v10 = $vprev + 0.1 * (vo - $vprev)
-    let v90 = $vprev + 0.9 * (vo - $vprev)
-    let t10 = -1
-    let t90 = -1
-    meas tran t10 when v(vout)=$&v10 cross=1 td=$&tstep
-    meas tran t90 when v(vout)=$&v90 cross=1 td=$&tstep
-    if t10 < 0 or t90 < 0
-      echo "tracking: no step edge into position $spot"
-      let rise = 1e6
-    else
-      let rise = (t90 - t10) * 1e6
-    end
+    let vfrom = $vprev
+    let vto = vo
+    source benches/measure/step_time.ctl
     echo "rise_us = $&rise"
-    if rise > $risemax
-      set risemax = $&rise
-    end
   end
 
   set vprev = $&vo
   let idx = idx + 1
 end
 
-echo "error_max_mv = $emax"
-echo "rise_max_us = $risemax"
 .endc
 .end

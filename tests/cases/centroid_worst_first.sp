@@ -1,0 +1,20 @@
+Largest error and least step at the first position
+* ----------------------------------------------------------------------
+* centroid_worst_first.sp: centroid.ctl picks a worst found early
+* ----------------------------------------------------------------------
+* Position 1 reads 3 mV high and position 7 reads 1 mV low, so the worst
+* error is 3 mV and the least step (1 to 2) is 11.009 mV.
+* expect max error_mv 3 0.0005
+* expect step_min_mv 11.009 0.001
+
+vx x 0 0
+rx x 0 1k
+
+.control
+op
+set vouts = ( 0.3609717 0.3719811 0.3859906 0.4000000 0.4140094 0.4280189 0.4410283 )
+let ibright = 1e-9
+let idark = 10e-12
+source benches/measure/centroid.ctl
+.endc
+.end

@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2
+* ----------------------------------------------------------------------
+* alcent_aggregator.sym: symbol of alcent_aggregator
+* ----------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 120 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vss dir=inout}
+T {vss} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=outa dir=inout}
+T {outa} -55 34 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=outb dir=inout}
+T {outb} -55 74 0 0 0.2 0.2 {}
+T {@symname} -60 130 0 0 0.2 0.2 {}
+T {@name} -60 -40 0 0 0.2 0.2 {}
