@@ -14,7 +14,7 @@ CELLS := alcent_opamp alcent_follower alcent_pair alcent_switch \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/rtl/alcent_sequencer_cosim.vvp
 
-.PHONY: all netlists rtl sim test check-measure clean
+.PHONY: all netlists rtl sim test check-measure oppoint clean
 
 all: netlists rtl
 
@@ -55,6 +55,10 @@ check-measure:
 test: all check-measure
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# Operating-point table of doc/, outside CI
+oppoint: all
+	python3 benches/oppoint_table.py
 
 clean:
 	rm -rf build
