@@ -83,68 +83,20 @@ save v(vdd) v(vout) v(idle) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(se
 tran 20u 73m 0 20u
 rusage time
 
-let t = time
-let high = 0.9 * v(vdd)[0]
-let low = 0.1 * v(vdd)[0]
 let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
 let idark = 10e-12
 let iinject = 1e-9
-let faults = 0
 let misses = 0
-set emax = 0
 
-* Window 0 is the reset, 1 to 7 the dwells, 8 after the last strobe
-let window = 0
-while window le 8
-  if window = 0
-    let start = 0.1m
-    let stop = 0.99m
-  else
-    let start = window * 10m - 7.9m
-    let stop = window * 10m + 2m - 20u
-  end
-  if window = 8
-    let stop = 73m
-  end
-  let inside = (t ge start) & (t le stop)
-  let outside = 1 - inside
-
-  * Exactly one output high in the window
-  let lowest = vecmin(v(idle) + outside * 10)
-  let highest = vecmax(v(idle) * inside)
-  if window = 0 or window = 8
-    if lowest < high
-      let faults = faults + 1
-      echo "test_sweep: idle not high in window $&window"
-    end
-  else
-    if highest > low
-      let faults = faults + 1
-      echo "test_sweep: idle high in window $&window"
-    end
-  end
-  foreach k 1 2 3 4 5 6 7
-    let lowest = vecmin(v(sel$k) + outside * 10)
-    let highest = vecmax(v(sel$k) * inside)
-    if window = $k
-      if lowest < high
-        let faults = faults + 1
-        echo "test_sweep: sel$k not high in window $&window"
-      end
-    else
-      if highest > low
-        let faults = faults + 1
-        echo "test_sweep: sel$k high in window $&window"
-      end
-    end
-  end
-
-  let window = window + 1
-end
+* One select at a time, idle outside the sweep
+let tfirst = 2e-3
+let tdwell = 10e-3
+let tstop = 73e-3
+source benches/measure/selects.ctl
 
 * Vout at the end of each dwell against the weighted mean of positions
 foreach k 1 2 3 4 5 6 7
-  let tread = $k * 10m + 2m - 20u
+  let tread = tfirst + $k * tdwell - 20e-6
   let vo = -1
   meas tran vo find v(vout) at=$&tread
   if vo < 0
@@ -157,19 +109,15 @@ foreach k 1 2 3 4 5 6 7
   let err = abs(vo - ideal) * 1e3
   let vo_mv = vo * 1e3
   let ideal_mv = ideal * 1e3
-  echo "vout_{$k}_mv = $&vo_mv"
-  echo "ideal_{$k}_mv = $&ideal_mv"
-  echo "error_{$k}_mv = $&err"
-  if err > $emax
-    set emax = $&err
-  end
+  echo "vout_mv = $&vo_mv"
+  echo "ideal_mv = $&ideal_mv"
+  echo "error_mv = $&err"
 end
 
 * A missed reading or a wrong select fails the sweep outright
 echo "select_faults = $&faults"
 if faults > 0 or misses > 0
-  set emax = 1e6
+  echo "error_mv = 1e6"
 end
-echo "error_mv = $emax"
 .endc
 .end
