@@ -48,6 +48,7 @@ $(COSIM): rtl/alcent_sequencer.sv tb/alcent_sequencer_cosim.sv
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) tracking --corner tt_27C_1v80
+	@grep '^position' build/signoff/alcent.sim.tracking/spec/tracking/tt_27C_1v80/run.log
 
 check-measure:
 	python3 tests/run_cases.py

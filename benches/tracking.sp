@@ -66,8 +66,11 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
   let ideal = (10e-12 * (psum - pk) + 1e-9 * pk) / (6 * 10e-12 + 1e-9)
   let err = abs(vo - ideal) * 1e3
   let vo_mv = vo * 1e3
+  let ideal_mv = ideal * 1e3
   echo "vout_mv = $&vo_mv"
+  echo "ideal_mv = $&ideal_mv"
   echo "error_mv = $&err"
+  echo "position $spot: vout $&vo_mv mV, ideal $&ideal_mv mV, error $&err mV"
 
   * 10-90 % time of the step into this position
   if idx > 0

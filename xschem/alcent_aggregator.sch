@@ -51,7 +51,7 @@ N 420 -170 420 -150 {lab=midb}
 C {lab_pin.sym} 420 -150 0 1 {name=l11 lab=midb}
 N 420 -200 440 -200 {lab=vss}
 C {lab_pin.sym} 440 -200 0 1 {name=l12 lab=vss}
-T {output upper} 470 -210 0 0 0.2 0.2 {}
+T {output upper, matched to M2} 470 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=20 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,7 +64,7 @@ N 420 30 420 50 {lab=vss}
 C {lab_pin.sym} 420 50 0 1 {name=l15 lab=vss}
 N 420 0 440 0 {lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l16 lab=vss}
-T {output lower} 470 -10 0 0 0.2 0.2 {}
+T {output lower, matched to M1} 470 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 N 800 -30 800 -50 {lab=outb}
 C {lab_pin.sym} 800 -50 0 1 {name=l17 lab=outb}

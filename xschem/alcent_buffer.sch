@@ -52,7 +52,7 @@ N 320 30 320 50 {lab=out}
 C {lab_pin.sym} 320 50 0 1 {name=l11 lab=out}
 N 320 0 340 0 {lab=tail}
 C {lab_pin.sym} 340 0 0 1 {name=l12 lab=tail}
-T {follower side} 370 -10 0 0 0.2 0.2 {}
+T {matched to M2, gate on out} 370 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -78,4 +78,4 @@ N 320 230 320 250 {lab=vss}
 C {lab_pin.sym} 320 250 0 1 {name=l19 lab=vss}
 N 320 200 340 200 {lab=vss}
 C {lab_pin.sym} 340 200 0 1 {name=l20 lab=vss}
-T {} 370 190 0 0 0.2 0.2 {}
+T {matched to M4} 370 190 0 0 0.2 0.2 {}

@@ -48,7 +48,7 @@ C {lab_pin.sym} 380 -130 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 340 -100 0 0 {name=l14 lab=diode}
 C {lab_pin.sym} 380 -70 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 380 -100 0 1 {name=l16 lab=vdd}
-T {output unit} 300 -55 0 0 0.2 0.2 {}
+T {output unit, matched to M3} 300 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -100 0 0 {name=M5 L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -57,7 +57,7 @@ C {lab_pin.sym} 540 -130 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 500 -100 0 0 {name=l18 lab=diode}
 C {lab_pin.sym} 540 -70 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 540 -100 0 1 {name=l20 lab=vdd}
-T {output unit} 460 -55 0 0 0.2 0.2 {}
+T {output unit, matched to M3} 460 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -100 0 0 {name=M6 L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {lab_pin.sym} 700 -130 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 660 -100 0 0 {name=l22 lab=diode}
 C {lab_pin.sym} 700 -70 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 700 -100 0 1 {name=l24 lab=vdd}
-T {output unit} 620 -55 0 0 0.2 0.2 {}
+T {output unit, matched to M3} 620 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -100 0 0 {name=M7 L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -75,4 +75,4 @@ C {lab_pin.sym} 860 -130 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 820 -100 0 0 {name=l26 lab=diode}
 C {lab_pin.sym} 860 -70 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 860 -100 0 1 {name=l28 lab=vdd}
-T {output unit} 780 -55 0 0 0.2 0.2 {}
+T {output unit, matched to M3} 780 -55 0 0 0.2 0.2 {}

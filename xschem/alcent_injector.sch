@@ -52,7 +52,7 @@ N 420 -170 420 -150 {lab=copymid}
 C {lab_pin.sym} 420 -150 0 1 {name=l11 lab=copymid}
 N 420 -200 440 -200 {lab=vss}
 C {lab_pin.sym} 440 -200 0 1 {name=l12 lab=vss}
-T {copy upper} 470 -210 0 0 0.2 0.2 {}
+T {copy upper, matched to M2} 470 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=20 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ N 420 30 420 50 {lab=vss}
 C {lab_pin.sym} 420 50 0 1 {name=l15 lab=vss}
 N 420 0 440 0 {lab=vss}
 C {lab_pin.sym} 440 0 0 1 {name=l16 lab=vss}
-T {copy lower, 1:1} 470 -10 0 0 0.2 0.2 {}
+T {copy lower, matched to M1 for 1:1} 470 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -450 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
