@@ -16,3 +16,16 @@ vrail  nrail  vss dc 1.8
 ibias  nrail  ibias   dc 1n
 itest  nrail  itest   dc 1n
 .ends bench_references
+
+* Test mode off: every select low and idle high, each through 1 kohm as
+* from a tester driver
+.subckt bench_test_off sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle vdd vss
+rsel1 vss sel1 1k
+rsel2 vss sel2 1k
+rsel3 vss sel3 1k
+rsel4 vss sel4 1k
+rsel5 vss sel5 1k
+rsel6 vss sel6 1k
+rsel7 vss sel7 1k
+ridle vdd idle 1k
+.ends bench_test_off

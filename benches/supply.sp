@@ -10,17 +10,8 @@ ALCENT supply current, spot on input 4, test mode off
 vdd   vdd 0 {vdd}
 xref  vref_lo vref_hi vpd ibias itest 0  bench_references
 
-* Test mode off, selects and idle through 1 kohm
-vseloff selsrc 0 0
-videon  idlesrc 0 {vdd}
-rsel1 selsrc sel1 1k
-rsel2 selsrc sel2 1k
-rsel3 selsrc sel3 1k
-rsel4 selsrc sel4 1k
-rsel5 selsrc sel5 1k
-rsel6 selsrc sel6 1k
-rsel7 selsrc sel7 1k
-ridle idlesrc idle 1k
+* Test mode off
+xoff sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle vdd 0  bench_test_off
 
 * Photodiodes, spot on input 4
 i1 in1 0 dc 10p
