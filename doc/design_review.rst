@@ -85,3 +85,37 @@ covers it.
      - 10 ms dwell in tracking and test_sweep, the error printed at the end
        of each dwell, and the slew carried in the model.
      - tracking, test_sweep, model_agreement (model not built yet)
+
+2. Changes during design
+========================
+
+The changes below were made while the blocks were sized. None touches a
+limit, and each is covered by the rows already listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - Aggregator and injector sides are self-cascodes (W = 12 um,
+       L = 20 um under W = 24 um, L = 1 um in the aggregator)
+     - A plain mirror at the kit's longest bin (L = 20 um) moved the
+       centroid by about 0.6 mV at ff, 70 C through the drain difference
+       of outa and outb.
+     - centroid_error, tracking, test_sweep
+   * - outa carries about 1.6 pF instead of at most 1 pF
+     - 200 um2 and more for each aggregator device, as R1 requires, cannot
+       go with less. The mirror pole sits near C_int / C_outa times the
+       integrator crossing, and its pole-zero pair costs at most about
+       20 degrees.
+     - output_phase_margin (57.6 degrees at worst)
+   * - Supply current about 136 nA at typical instead of the planned 71 nA
+     - The PMOS diode that makes pbias carries its own 64 nA from vdd.
+     - supply_current (limit 500 nA)
+   * - alcent_core between alcent and the array
+     - sense1..sense7 and fb are brought out on one netlist, so that the
+       loop benches break each loop on the same circuit that the other
+       benches close at alcent.
+     - input_loop, output_loop
