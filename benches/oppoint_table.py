@@ -69,6 +69,10 @@ def main() -> int:
             sys.exit(f"oppoint printed no {name} at {corner}")
         return values[corner][name]
 
+    def corner_row(label: str, name: str, digits: int) -> str:
+        cells = [f"{value(corner, name):.{digits}f}" for corner in CORNERS]
+        return f"| {label} | " + " | ".join(cells) + " |"
+
     lines = [
         "# ALCENT operating point",
         "",
@@ -85,12 +89,10 @@ def main() -> int:
         "|---|---|" + "---|" * len(CORNERS),
     ]
     for label, suffix, spot, cell, device in HEADROOM:
-        row = [f"{value(c, f'spot{spot}_cell{cell}_{suffix}'):.3f}" for c in CORNERS]
-        lines.append(f"| {label} | {device} | " + " | ".join(row) + " |")
-    row = [f"{value(c, 'spot1_buffer_tail_v'):.3f}" for c in CORNERS]
-    lines.append("| buffer tail, spot on 1 | buffer tail | " + " | ".join(row) + " |")
-    row = [f"{min(value(c, f'spot{s}_outb_v') for s in (1, 7)):.3f}" for c in CORNERS]
-    lines.append("| outb, least of spot on 1 and 7 | aggregator output | " + " | ".join(row) + " |")
+        lines.append(corner_row(f"{label} | {device}", f"spot{spot}_cell{cell}_{suffix}", 3))
+    lines.append(corner_row("buffer tail, spot on 1 | buffer tail", "spot1_buffer_tail_v", 3))
+    for spot in (1, 7):
+        lines.append(corner_row(f"outb, spot on {spot} | aggregator output", f"spot{spot}_outb_v", 3))
 
     lines += [
         "",
@@ -101,14 +103,11 @@ def main() -> int:
         "| Node | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
     ]
-    for name in ("outa_v", "outb_v", "vout_v"):
-        row = [f"{value(c, f'spot1_{name}'):.4f}" for c in CORNERS]
-        lines.append(f"| {name[:-2]} (V) | " + " | ".join(row) + " |")
-    row = [f"{value(c, 'spot1_idd_na'):.1f}" for c in CORNERS]
-    lines.append("| supply current (nA) | " + " | ".join(row) + " |")
+    for name in ("outa", "outb", "vout"):
+        lines.append(corner_row(f"{name} (V)", f"spot1_{name}_v", 4))
+    lines.append(corner_row("supply current (nA)", "spot1_idd_na", 1))
     for cell in (1, 7):
-        row = [f"{value(c, f'spot1_cell{cell}_input_offset_mv'):.2f}" for c in CORNERS]
-        lines.append(f"| in{cell} - vpd (mV) | " + " | ".join(row) + " |")
+        lines.append(corner_row(f"in{cell} - vpd (mV)", f"spot1_cell{cell}_input_offset_mv", 2))
 
     lines += [
         "",
@@ -121,8 +120,7 @@ def main() -> int:
         "|---|" + "---|" * len(CORNERS),
     ]
     for cell in range(1, 8):
-        row = [f"{value(c, f'spot1_cell{cell}_junction_fa'):.1f}" for c in CORNERS]
-        lines.append(f"| in{cell} | " + " | ".join(row) + " |")
+        lines.append(corner_row(f"in{cell}", f"spot1_cell{cell}_junction_fa", 1))
 
     lines += [
         "",

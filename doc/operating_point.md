@@ -18,7 +18,8 @@ Each figure is the voltage across the device that must stay saturated, against 0
 | op-amp output to its tail, dark cell | op-amp output device | 0.612 | 0.727 | 0.449 |
 | op-amp tail node | op-amp tail | 0.261 | 0.207 | 0.337 |
 | buffer tail, spot on 1 | buffer tail | 0.813 | 0.556 | 1.108 |
-| outb, least of spot on 1 and 7 | aggregator output | 0.358 | 0.357 | 0.358 |
+| outb, spot on 1 | aggregator output | 0.358 | 0.357 | 0.358 |
+| outb, spot on 7 | aggregator output | 0.441 | 0.441 | 0.442 |
 
 ## 2. Nodes
 
@@ -55,10 +56,10 @@ is the CPU time of all its simulations, mismatch samples included.
 
 | Bench | CPU time (s) |
 |---|---|
-| centroid | 49.6 |
-| tracking | 36.5 |
-| input_loop | 11.2 |
-| output_loop | 4.1 |
-| supply | 2.8 |
-| startup | 3.3 |
-| test_sweep | 5.9 |
+| centroid | 40.1 |
+| tracking | 36.3 |
+| input_loop | 10.4 |
+| output_loop | 4.4 |
+| supply | 2.4 |
+| startup | 3.5 |
+| test_sweep | 6.2 |
