@@ -7,7 +7,8 @@ every pair sits on its position voltage from a res_high_po divider, the other
 on Vout. The pair currents are summed on an NMOS mirror whose output node
 integrates the difference, and a unity-gain buffer inside the loop drives
 Vout, which settles at the mean of the positions weighted by the input
-currents. The core runs in subthreshold from 1.62 to 1.98 V at about 136 nA.
+currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 136 nA
+at typical with one input lit (supply row of the run in section 2).
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
 by a SystemVerilog sequencer on a tester strobe.
 
@@ -32,8 +33,9 @@ by a SystemVerilog sequencer on a tester strobe.
 
 ## 2. Results
 
-The table below is the spec table of `signoff run signoff/alcent.toml`, run
-on this change. Every figure comes from the schematic netlists with estimated
+The table below is the spec table (`build/signoff/alcent/spec/table.md`) of
+`signoff run signoff/alcent.toml` as `.ci/run` ran it on a clean clone of
+this change on 2026-12-22. Every figure comes from the schematic netlists with estimated
 wire loads, at the three corners tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98,
 and the centroid error with 20 mismatch samples at each corner. No layout
 has been drawn, so no figure is extracted.

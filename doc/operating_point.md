@@ -56,10 +56,10 @@ is the CPU time of all its simulations, mismatch samples included.
 
 | Bench | CPU time (s) |
 |---|---|
-| centroid | 40.1 |
-| tracking | 36.3 |
-| input_loop | 10.4 |
-| output_loop | 4.4 |
+| centroid | 38.1 |
+| tracking | 35.0 |
+| input_loop | 10.0 |
+| output_loop | 4.0 |
 | supply | 2.4 |
-| startup | 3.5 |
-| test_sweep | 6.2 |
+| startup | 3.2 |
+| test_sweep | 5.6 |
