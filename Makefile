@@ -6,6 +6,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIGNOFF  ?= signoff
 CONFIG   := signoff/alcent.toml
+CONFIGS  := signoff/alcent.toml signoff/alcent_array.toml
+PYTHON_EXE ?= python3
 
 CELLS := alcent_opamp alcent_follower alcent_pair alcent_switch \
          alcent_divider alcent_aggregator alcent_buffer alcent_bias \
@@ -14,9 +16,9 @@ CELLS := alcent_opamp alcent_follower alcent_pair alcent_switch \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/rtl/alcent_sequencer_cosim.vvp
 
-.PHONY: all netlists rtl sim test check-measure oppoint clean
+.PHONY: all netlists lvs-netlist rtl sim test check-measure oppoint clean
 
-all: netlists rtl
+all: netlists lvs-netlist rtl layout
 
 # ----------------------------------------------------------------------
 # Leaf netlists
@@ -31,6 +33,34 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 	@! grep -qi 'error' build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
+
+# Array schematic for LVS: the leaves it holds, the cell and the array
+ARRAY_LEAVES := alcent_opamp alcent_follower alcent_pair alcent_switch alcent_divider
+
+lvs-netlist: build/lvs/alcent_array.spice
+
+build/lvs/alcent_array.spice: $(ARRAY_LEAVES:%=build/xschem/%.spice) spice/alcent_cell.spice spice/alcent_array.spice
+	@mkdir -p build/lvs
+	cat $^ >$@
+
+# ----------------------------------------------------------------------
+# Array layout
+# ----------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: build/layout/alcent_array.gds
+
+# Magic loads an old .mag of the same name and draws over it, so every
+# build starts in an empty folder
+build/layout/alcent_array.gds: layout/alcent_array.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/alcent_array.tcl >magic.log 2>&1 || { cat magic.log; rm -f alcent_array.gds; exit 1; }
+	@test -s $@ && test -s build/layout/alcent_array.mag || { echo "no layout written"; exit 1; }
 
 # ----------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -53,13 +83,34 @@ sim: all
 check-measure:
 	python3 tests/run_cases.py
 
+# Both configurations run even when the first fails
 test: all check-measure
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	@status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # Operating-point table of doc/, outside CI
 oppoint: all
 	python3 benches/oppoint_table.py
+
+# Records of doc/ outside CI: 200 mismatch samples a corner, and the
+# corner crossings
+.PHONY: mismatch crossings
+
+mismatch: all
+	python3 benches/mismatch_table.py
+
+crossings: all
+	python3 benches/crossings_table.py
+
+# Picture of the drawn array for the datasheet (generated, committed)
+.PHONY: picture
+
+picture: doc/alcent_array.png
+
+doc/alcent_array.png: build/layout/alcent_array.gds layout/render_png.py
+	$(PYTHON_EXE) layout/render_png.py $< \
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ 1200
 
 clean:
 	rm -rf build

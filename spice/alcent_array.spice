@@ -9,7 +9,7 @@
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7
 
 * Position divider
-xdiv lo hi p1 p2 p3 p4 p5 p6 p7  alcent_divider
+xdiv vss lo hi p1 p2 p3 p4 p5 p6 p7  alcent_divider
 
 * Input cells
 x1 vdd vss in1 sense1 vpd p1 fb outa outb nbias inj sel1  alcent_cell
@@ -19,13 +19,5 @@ x4 vdd vss in4 sense4 vpd p4 fb outa outb nbias inj sel4  alcent_cell
 x5 vdd vss in5 sense5 vpd p5 fb outa outb nbias inj sel5  alcent_cell
 x6 vdd vss in6 sense6 vpd p6 fb outa outb nbias inj sel6  alcent_cell
 x7 vdd vss in7 sense7 vpd p7 fb outa outb nbias inj sel7  alcent_cell
-
-* Wire loads along the 280 um row, about 0.15 fF per um
-cw_fb     fb     vss 42f
-cw_outa   outa   vss 42f
-cw_outb   outb   vss 42f
-cw_inj    inj    vss 42f
-cw_nbias  nbias  vss 42f
-cw_vpd    vpd    vss 42f
 
 .ends alcent_array

@@ -12,9 +12,4 @@ xfol  vdd vss gate in tail          alcent_follower
 xpair vdd tail pos fb outa outb     alcent_pair
 xsw   vss sel inj in                alcent_switch
 
-* Wire loads inside the 40 um cell, about 0.15 fF per um of metal 1 and 2
-cw_in    in    vss 6f
-cw_gate  gate  vss 3f
-cw_tail  tail  vss 3f
-
 .ends alcent_cell
