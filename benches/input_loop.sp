@@ -52,7 +52,7 @@ iinj7 0 sense7 dc 0 ac 0
 * Device under test, output loop closed
 xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 + sense1 sense2 sense3 sense4 sense5 sense6 sense7
-+ vout vout vref_lo vref_hi vpd ibias itest
++ vout vout vout vref_lo vref_hi vpd ibias itest
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
 cload vout 0 5p
 

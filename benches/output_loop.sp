@@ -1,9 +1,11 @@
 ALCENT output loop stability, spot on 1, 4, 7 and all dark
 * ----------------------------------------------------------------------
-* output_loop.sp: phase margin of the Vout loop with 5 pF
+* output_loop.sp: phase margin of the Vout loop and of the buffer's loop
 * ----------------------------------------------------------------------
-* The loop is broken between the buffer output vout and the pair gates fb.
-* Spot 0 is the all-dark case.
+* The outer loop is broken between the buffer output vout and the pair
+* gates fb, the buffer's own loop between vout and its inverting input
+* inn. Each is measured with the other closed. Spot 0 is the all-dark
+* case.
 * The seven gates load vout about as much as the 5 pF, so a voltage probe
 * alone would misread the loop. Both injections are used, and
 * T = (Tv Ti - 1) / (Tv + Ti + 2).
@@ -34,14 +36,16 @@ cpd5 in5 0 0.5p
 cpd6 in6 0 0.5p
 cpd7 in7 0 0.5p
 
-* Loop probe
-vinj fb vout dc 0 ac 0
-iinj 0 fb dc 0 ac 0
+* Loop probes, outer loop and buffer loop
+vinj  fb  vout dc 0 ac 0
+iinj  0   fb   dc 0 ac 0
+vbinj inn vout dc 0 ac 0
+ibinj 0   inn  dc 0 ac 0
 
 * Device under test, input loops closed
 xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 + in1 in2 in3 in4 in5 in6 in7
-+ vout fb vref_lo vref_hi vpd ibias itest
++ vout fb inn vref_lo vref_hi vpd ibias itest
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
 cload vout 0 5p
 
@@ -53,21 +57,22 @@ foreach spot 1 4 7 0
   end
   op
 
-  * Voltage injection
+  * Outer loop, voltage injection
   alter vinj acmag = 1
   alter iinj acmag = 0
-  ac dec 20 1 100meg
+  ac dec 50 1 100meg
   set pv = $curplot
   let tv = -v(vout) / v(fb)
 
-  * Current injection
+  * Outer loop, current injection
   alter vinj acmag = 0
   alter iinj acmag = 1
-  ac dec 20 1 100meg
+  ac dec 50 1 100meg
   let iy = i(vinj)
   let ti = iy / (1 - iy)
+  alter iinj acmag = 0
 
-  * Loop gain and crossing
+  * Outer loop gain and crossing
   source benches/measure/loop_gain.ctl
   if pm < -999
     echo "output_loop: no unity crossing, spot $spot"
@@ -75,7 +80,30 @@ foreach spot 1 4 7 0
   echo "pm_deg = $&pm"
   echo "fc_hz = $&fc"
 
-  alter iinj acmag = 0
+  * Buffer loop, voltage injection
+  alter vbinj acmag = 1
+  alter ibinj acmag = 0
+  ac dec 50 1 100meg
+  set pv = $curplot
+  let tv = -v(vout) / v(inn)
+
+  * Buffer loop, current injection
+  alter vbinj acmag = 0
+  alter ibinj acmag = 1
+  ac dec 50 1 100meg
+  let iy = i(vbinj)
+  let ti = iy / (1 - iy)
+  alter ibinj acmag = 0
+
+  * Buffer loop gain, read at its falling crossing
+  source benches/measure/loop_gain.ctl
+  if pm < -999
+    echo "output_loop: no falling crossing of the buffer loop, spot $spot"
+  end
+  echo "buffer_pm_deg = $&pm"
+  echo "buffer_fc_hz = $&fc"
+  echo "buffer_fr_hz = $&fr"
+
   if $spot > 0
     alter i$spot dc = 10p
   end

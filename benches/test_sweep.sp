@@ -2,6 +2,11 @@ ALCENT test-mode sweep, sequencer injecting into each input in turn
 * ----------------------------------------------------------------------
 * test_sweep.sp: injected centroid at every position, sequencer in loop
 * ----------------------------------------------------------------------
+* Vout alone cannot show a select that never closes at position 4, where
+* the mean of the other six positions is p4 itself. The supply current
+* does: an injected 1 nA costs about 1 nA in the follower's mirror diode
+* and 5 nA in the pair tail, so each position's current is compared with
+* the idle dwell that ends the run.
 
 .include spice/alcent.spice
 .include benches/fixture.spice
@@ -29,7 +34,8 @@ cpd7 in7 0 0.5p
 * ======================================================================
 * Tester reset and strobe
 * ======================================================================
-* Reset is released at 1 ms and strobe rises at 2, 12, ... 72 ms. PWL is
+* Reset is released at 1 ms and strobe rises at 2, 12, ... 72 ms, and the
+* run ends after a full idle dwell at 82 ms. PWL is
 * used because ngspice 45 steps over some corners of a periodic PULSE
 * this far into the run, which moves those edges by about a microsecond.
 
@@ -79,8 +85,8 @@ cload vout 0 5p
 
 .control
 set num_threads=1
-save v(vdd) v(vout) v(idle) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
-tran 20u 73m 0 20u
+save v(vdd) i(vdd) v(vout) v(idle) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
+tran 20u 82m 0 20u
 rusage time
 
 let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
@@ -91,7 +97,7 @@ let misses = 0
 * One select at a time, idle outside the sweep
 let tfirst = 2e-3
 let tdwell = 10e-3
-let tstop = 73e-3
+let tstop = 82e-3
 source benches/measure/selects.ctl
 
 * Vout at the end of each dwell against the weighted mean of positions
@@ -113,6 +119,32 @@ foreach k 1 2 3 4 5 6 7
   echo "ideal_mv = $&ideal_mv"
   echo "error_mv = $&err"
 end
+
+* Mean supply current over the last 5 ms of each dwell, idle last. The
+* supply sinks current, so a positive mean is a missed reading.
+let idle_avg = 1
+let idle_from = tfirst + 7 * tdwell + 5e-3
+let idle_to = tfirst + 8 * tdwell - 20e-6
+meas tran idle_avg avg i(vdd) from=$&idle_from to=$&idle_to
+let idle_na = -idle_avg * 1e9
+echo "idd_idle_na = $&idle_na"
+let rise_min = 1e6
+foreach k 1 2 3 4 5 6 7
+  let dwell_avg = 1
+  let dwell_from = tfirst + ($k - 1) * tdwell + 5e-3
+  let dwell_to = tfirst + $k * tdwell - 20e-6
+  meas tran dwell_avg avg i(vdd) from=$&dwell_from to=$&dwell_to
+  let rise = -dwell_avg * 1e9 - idle_na
+  if dwell_avg > 0 or idle_avg > 0
+    echo "test_sweep: no supply reading at position $k"
+    let rise = -1e6
+  end
+  echo "idd_rise_na = $&rise"
+  if rise < rise_min
+    let rise_min = rise
+  end
+end
+echo "idd_rise_min_na = $&rise_min"
 
 * A missed reading or a wrong select fails the sweep outright
 echo "select_faults = $&faults"

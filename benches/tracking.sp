@@ -1,6 +1,6 @@
 ALCENT tracking, spot stepped over every input and back
 * ----------------------------------------------------------------------
-* tracking.sp: settled error and 10-90 % step time in the time domain
+* tracking.sp: settled error, step and settling times in the time domain
 * ----------------------------------------------------------------------
 
 .include spice/alcent.spice
@@ -39,6 +39,8 @@ save v(vout)
 tran 2u 130m 0 2u
 
 set vprev = 0
+set sprev = 0
+let settle_worst = 0
 let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
 let idx = 0
 
@@ -71,9 +73,23 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
     echo "rise_us = $&rise"
   end
 
+  * Settling within 1 mV of the end of the dwell, held for the last 1 ms
+  if idx > 0
+    let vfinal = vo
+    let band = 1e-3
+    let hold = 1e-3
+    source benches/measure/settle_time.ctl
+    echo "settle_us_{$sprev}to{$spot} = $&settle"
+    if settle > settle_worst
+      let settle_worst = settle
+    end
+  end
+
   set vprev = $&vo
+  set sprev = $spot
   let idx = idx + 1
 end
+echo "settle_us = $&settle_worst"
 
 .endc
 .end

@@ -8,13 +8,14 @@
 * ======================================================================
 * Core with open loops
 * ======================================================================
-* sense1..sense7 and fb are brought out so that the loop benches can break
-* each input loop and the output loop on the real netlist.
+* sense1..sense7, fb and the buffer's inverting input inn are brought out so
+* that the loop benches can break each input loop, the output loop and the
+* buffer's own loop on the real netlist.
 
 .subckt alcent_core vdd vss
 + in1 in2 in3 in4 in5 in6 in7
 + sense1 sense2 sense3 sense4 sense5 sense6 sense7
-+ vout fb vref_lo vref_hi vpd ibias itest
++ vout fb inn vref_lo vref_hi vpd ibias itest
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle
 
 * Cells and divider
@@ -25,7 +26,7 @@ xarray vdd vss in1 in2 in3 in4 in5 in6 in7
 
 * Integrator and output buffer
 xagg  vss outa outb               alcent_aggregator
-xbuf  vdd vss outb vout pbias     alcent_buffer
+xbuf  vdd vss outb inn vout pbias alcent_buffer
 
 * Bias and test injection
 xbias vdd vss ibias nbias pbias   alcent_bias
@@ -50,7 +51,7 @@ cw_pbias  pbias  vss 15f
 
 xcore vdd vss in1 in2 in3 in4 in5 in6 in7
 + in1 in2 in3 in4 in5 in6 in7
-+ vout vout vref_lo vref_hi vpd ibias itest
++ vout vout vout vref_lo vref_hi vpd ibias itest
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
 
 .ends alcent

@@ -11,8 +11,9 @@ E {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=in}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=out}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=pbias}
+C {iopin.sym} -400 -80 0 0 {name=p4 lab=inn}
+C {iopin.sym} -400 -40 0 0 {name=p5 lab=out}
+C {iopin.sym} -400 0 0 0 {name=p6 lab=pbias}
 T {Pair bodies sit on the tail in their own well. That removes the body effect and leaves the tail 0.4 V of headroom at 1.62 V.} -400 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 150 -200 0 0 {name=M1 L=2 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -46,13 +47,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 320 -30 320 -50 {lab=tail}
 C {lab_pin.sym} 320 -50 0 1 {name=l9 lab=tail}
-N 280 0 260 0 {lab=out}
-C {lab_pin.sym} 260 0 0 0 {name=l10 lab=out}
+N 280 0 260 0 {lab=inn}
+C {lab_pin.sym} 260 0 0 0 {name=l10 lab=inn}
 N 320 30 320 50 {lab=out}
 C {lab_pin.sym} 320 50 0 1 {name=l11 lab=out}
 N 320 0 340 0 {lab=tail}
 C {lab_pin.sym} 340 0 0 1 {name=l12 lab=tail}
-T {matched to M2, gate on out} 370 -10 0 0 0.2 0.2 {}
+T {matched to M2, gate on inn} 370 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
