@@ -9,12 +9,13 @@ the extracted array renames, so it always runs with --schematic. Each
 bench is also run once at the typical corner on the netlists that the
 configuration names, and the CPU time of its simulations is recorded.
 """
-import csv
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+
+from sim_record import netlists
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/alcent.toml"
@@ -54,15 +55,6 @@ def simulate(bench: str, corner: str, out: str,
     if done.returncode != 0:
         sys.exit(f"{bench} at {corner} failed:\n{done.stdout}{done.stderr}")
     return done.stdout, cpu
-
-
-def netlists(out: str) -> str:
-    table = ROOT / out / "spec/values.csv"
-    with table.open(newline="") as handle:
-        kinds = sorted({row["netlist"] for row in csv.DictReader(handle)})
-    if not kinds:
-        sys.exit(f"no rows in {table}")
-    return ", ".join(kinds)
 
 
 def figures(corner: str) -> dict[str, float]:

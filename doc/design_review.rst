@@ -119,3 +119,108 @@ limit, and each is covered by the rows already listed.
        loop benches break each loop on the same circuit that the other
        benches close at alcent.
      - input_loop, output_loop
+
+3. Review after the first landing
+=================================
+
+The landed circuit was read and run again, with 200 mismatch samples a
+corner and the off-CI crossings, before the array was drawn. The findings
+below were closed while the array was drawn. The model's findings (V5, V7
+and V8) are listed with the parts that they concern in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The buffer is a unity-gain OTA inside the output loop, and only the
+       outer loop was broken, so a buffer ringing with 5 pF and the seven
+       pair gates would have passed every row.
+     - high
+     - The buffer's inverting input is a port, brought out of alcent_core
+       and tied to vout in alcent. output_loop breaks it with a second pair
+       of probes and reads the margin at the falling crossing.
+     - buffer_phase_margin (85.6 deg worst, ff_70C_1v98)
+   * - V2
+     - The divider's resistor bodies sat on lo, while the drawn strip lies
+       over the substrate.
+     - low
+     - alcent_divider has a vss port for the bodies, and its end dummies
+       are shorted to lo and hi, as drawn.
+     - LVS of the array, array_centroid
+   * - V3
+     - Twenty samples a corner hid the mismatch tail (3.32 mV worst in 200
+       samples at ss_0C_1v62).
+     - medium
+     - ``make mismatch`` runs 200 samples a corner on the extracted array
+       and writes ``doc/mismatch.md``.
+     - that record (3.12 mV worst, ss_0C_1v62), centroid_error
+   * - V4
+     - The 10 to 90 percent time hid a wrong-way start, an overshoot and
+       about 300 us to settle within 1 mV at ss.
+     - medium
+     - tracking prints the time to settle within 1 mV of the end-of-dwell
+       value for each step (settle_us). No row is locked on it.
+     - tracking, printed figures
+   * - V6
+     - The operating-point bench read device currents by schematic paths,
+       which the flat extraction does not have.
+     - medium
+     - ``make oppoint`` runs on the schematic (``--schematic``). Every
+       other bench probes nets and ports only.
+     - ``make oppoint``, every extracted row
+
+4. Cases from a second review of the plan
+=========================================
+
+The case below was found by reading the plan, and held when simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A chip whose input 4 is dead (switch open or cell cut off) reads
+       exactly position 4 when input 4 is selected, because the six dark
+       inputs then weigh the positions around it evenly. The test sweep
+       passed it with 1.3 to 1.7 mV of error at every corner.
+     - high
+     - test_sweep also averages the supply current over the last 5 ms of
+       each dwell and prints its rise over idle at each position. An
+       injected 1 nA raises it by about 6 nA (1 nA in the follower's
+       diode, 5 nA in the pair tail).
+     - test_supply_rise (at least 3 nA, a row of the project's own) and
+       the planted fault dead_select (sel4 of the core wired to vss), which
+       it catches at every corner
+
+5. Planted faults
+=================
+
+Each fault is a patch in ``tests/faults/`` that the sign-off applies to a
+copy of the project. The table lists those built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - divider_tap
+     - Tap p4 of the drawn divider strapped between the second and third
+       legs of R4, so that R3 and R4 differ by 20 percent.
+     - LVS of alcent_array
+   * - dead_select
+     - sel4 of the core wired to vss in the top level, so input 4 is never
+       injected.
+     - test_supply_rise

@@ -32,16 +32,16 @@ typical corner alone are left out.
 
 | Row | Bench | Limit | ss_70C_1v62 | ff_0C_1v98 | ff_70C_1v62 | ss_0C_1v62_rclow | ff_70C_1v98_rchigh |
 |---|---|---|---|---|---|---|---|
-| centroid_error | centroid | at most 4.5 mV | 2.091 | 2.248 | 2.101 | 2.279 | 2.117 |
-| monotonic | centroid | at least 0.001 mV | 13.71 | 13.68 | 13.71 | 13.67 | 13.7 |
-| tracking | tracking | at most 4.5 mV | 0.7441 | 0.7829 | 0.7909 | 0.8132 | 0.7818 |
-| step_time | tracking | at most 350 us | 45.6 | 35.9 | 36.7 | 37.6 | 43.7 |
-| phase_margin | input_loop | at least 45 deg | 63.03 | 58.89 | 58.29 | 58.73 | 63.14 |
-| output_phase_margin | output_loop | at least 45 deg | 60.81 | 60.66 | 56.75 | 59.12 | 62.06 |
-| buffer_phase_margin | output_loop | at least 45 deg | 86.59 | 86.79 | 86.15 | 86.29 | 86.99 |
-| startup | startup | at most 4.5 mV | 0.6789 | 0.755 | 0.6761 | 0.7839 | 0.6908 |
-| startup_inputs | startup | at most 20 mV | 1.317 | 2.002 | 1.658 | 0.8355 | 3.387 |
-| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 584.8 | 483.9 | 572.9 | 508.2 | 572.9 |
+| centroid_error | centroid | at most 4.5 mV | 1.817 | 1.944 | 1.834 | 1.947 | 1.856 |
+| monotonic | centroid | at least 0.001 mV | 13.71 | 13.68 | 13.71 | 13.68 | 13.7 |
+| tracking | tracking | at most 4.5 mV | 0.74 | 0.7839 | 0.7841 | 0.81 | 0.7771 |
+| step_time | tracking | at most 350 us | 46.2 | 36.8 | 37.5 | 38.5 | 44.2 |
+| phase_margin | input_loop | at least 45 deg | 63.71 | 59.81 | 59.25 | 59.66 | 63.81 |
+| output_phase_margin | output_loop | at least 45 deg | 60.64 | 60.65 | 56.82 | 59.13 | 61.91 |
+| buffer_phase_margin | output_loop | at least 45 deg | 85.98 | 86.02 | 85.42 | 85.55 | 86.36 |
+| startup | startup | at most 4.5 mV | 0.6801 | 0.7479 | 0.6737 | 0.7764 | 0.6902 |
+| startup_inputs | startup | at most 20 mV | 1.311 | 2.001 | 1.656 | 0.8361 | 3.389 |
+| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 606.7 | 505.6 | 593.8 | 528.5 | 595.1 |
 
 ## 3. Runs
 
@@ -51,28 +51,28 @@ schematics.
 
 | Crossing | Bench | Netlist | Command |
 |---|---|---|---|
-| ss_70C_1v62 | centroid | schematic | `signoff sim signoff/alcent.toml centroid --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/centroid` |
-| ss_70C_1v62 | tracking | schematic | `signoff sim signoff/alcent.toml tracking --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/tracking` |
-| ss_70C_1v62 | input_loop | schematic | `signoff sim signoff/alcent.toml input_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/input_loop` |
-| ss_70C_1v62 | output_loop | schematic | `signoff sim signoff/alcent.toml output_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/output_loop` |
-| ss_70C_1v62 | startup | schematic | `signoff sim signoff/alcent.toml startup --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/startup` |
-| ff_0C_1v98 | centroid | schematic | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/centroid` |
-| ff_0C_1v98 | tracking | schematic | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/tracking` |
-| ff_0C_1v98 | input_loop | schematic | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/input_loop` |
-| ff_0C_1v98 | output_loop | schematic | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/output_loop` |
-| ff_0C_1v98 | startup | schematic | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/startup` |
-| ff_70C_1v62 | centroid | schematic | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/centroid` |
-| ff_70C_1v62 | tracking | schematic | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/tracking` |
-| ff_70C_1v62 | input_loop | schematic | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/input_loop` |
-| ff_70C_1v62 | output_loop | schematic | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/output_loop` |
-| ff_70C_1v62 | startup | schematic | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/startup` |
-| ss_0C_1v62_rclow | centroid | schematic | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/centroid` |
-| ss_0C_1v62_rclow | tracking | schematic | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/tracking` |
-| ss_0C_1v62_rclow | input_loop | schematic | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/input_loop` |
-| ss_0C_1v62_rclow | output_loop | schematic | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/output_loop` |
-| ss_0C_1v62_rclow | startup | schematic | `signoff sim tests/crossings/alcent_passives.toml startup --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/startup` |
-| ff_70C_1v98_rchigh | centroid | schematic | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/centroid` |
-| ff_70C_1v98_rchigh | tracking | schematic | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/tracking` |
-| ff_70C_1v98_rchigh | input_loop | schematic | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/input_loop` |
-| ff_70C_1v98_rchigh | output_loop | schematic | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/output_loop` |
-| ff_70C_1v98_rchigh | startup | schematic | `signoff sim tests/crossings/alcent_passives.toml startup --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/startup` |
+| ss_70C_1v62 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/centroid` |
+| ss_70C_1v62 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/tracking` |
+| ss_70C_1v62 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/input_loop` |
+| ss_70C_1v62 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/output_loop` |
+| ss_70C_1v62 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/startup` |
+| ff_0C_1v98 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/centroid` |
+| ff_0C_1v98 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/tracking` |
+| ff_0C_1v98 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/input_loop` |
+| ff_0C_1v98 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/output_loop` |
+| ff_0C_1v98 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/startup` |
+| ff_70C_1v62 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/centroid` |
+| ff_70C_1v62 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/tracking` |
+| ff_70C_1v62 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/input_loop` |
+| ff_70C_1v62 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/output_loop` |
+| ff_70C_1v62 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/startup` |
+| ss_0C_1v62_rclow | centroid | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/centroid` |
+| ss_0C_1v62_rclow | tracking | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/tracking` |
+| ss_0C_1v62_rclow | input_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/input_loop` |
+| ss_0C_1v62_rclow | output_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/output_loop` |
+| ss_0C_1v62_rclow | startup | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml startup --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/startup` |
+| ff_70C_1v98_rchigh | centroid | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/centroid` |
+| ff_70C_1v98_rchigh | tracking | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/tracking` |
+| ff_70C_1v98_rchigh | input_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/input_loop` |
+| ff_70C_1v98_rchigh | output_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/output_loop` |
+| ff_70C_1v98_rchigh | startup | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml startup --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/startup` |
