@@ -51,28 +51,22 @@ proc via3 {x y} {
     pad metal4 $x $y 0.5
 }
 
-proc ptap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+# Substrate or well tap, on li and, unless told otherwise, metal1
+proc tap {diff x1 y1 x2 y2 {metal1 1}} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect ${diff}cont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     rect locali $x1 $y1 $x2 $y2
-    rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect metal1 $x1 $y1 $x2 $y2
+    if {$metal1} {
+        rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        rect metal1 $x1 $y1 $x2 $y2
+    }
 }
 
-proc ntap {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect nsubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect locali $x1 $y1 $x2 $y2
-    rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect metal1 $x1 $y1 $x2 $y2
-}
+proc ptap {x1 y1 x2 y2} { tap psubdiff $x1 $y1 $x2 $y2 }
+proc ntap {x1 y1 x2 y2} { tap nsubdiff $x1 $y1 $x2 $y2 }
 
 # An n-tap joined on li alone, for places that metal1 wires cross
-proc ntap_li {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect nsubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect locali $x1 $y1 $x2 $y2
-}
+proc ntap_li {x1 y1 x2 y2} { tap nsubdiff $x1 $y1 $x2 $y2 0 }
 
 # ----------------------------------------------------------------------
 # Devices from the kit generators

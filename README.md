@@ -10,14 +10,16 @@ Vout, which settles at the mean of the positions weighted by the input
 currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 136 nA
 at typical with one input lit (supply row of the run in section 2).
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
-by a SystemVerilog sequencer on a tester strobe.
+by a SystemVerilog sequencer on a tester strobe. The seven cells and the
+divider are drawn in Magic as one array, with the pairs interdigitated and
+the divider laid along the row.
 
 ## 1. Block diagram
 
 ```
  in1..in7 (photodiodes)                          vref_lo      vref_hi
     |                                               |            |
- +--v------------------ alcent_array --------------v------------v--+
+ +--v------------ alcent_array (drawn) -------------v------------v--+
  |  alcent_cell x7                        alcent_divider            |
  |   in -> alcent_opamp -> alcent_follower --(1:5)--> tail          |
  |   p_k ------------> alcent_pair <------------- fb               |
@@ -33,53 +35,80 @@ by a SystemVerilog sequencer on a tester strobe.
 
 ## 2. Results
 
-The table below is the spec table (`build/signoff/alcent/spec/table.md`) of
-`signoff run signoff/alcent.toml` as `.ci/run` ran it on a clean clone of
-this change on 2026-12-22. Every figure comes from the schematic netlists with estimated
-wire loads, at the three corners tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98,
-and the centroid error with 20 mismatch samples at each corner. No layout
-has been drawn, so no figure is extracted.
+The table below collects the spec tables of `signoff run` on
+`signoff/alcent.toml` and `signoff/alcent_array.toml`, as `.ci/run` ran
+them on a clean clone on 2026-12-22 (2 min 24 s wall on 8 cores). The
+seven cells and the divider are drawn (`layout/alcent_array.tcl`) and run
+on their C-only extraction in every bench. The aggregator, buffer, bias and
+injector outside the array are not drawn and run from their schematics, so
+signoff prints the whole-circuit rows as met on the schematic. The figures
+are at the three corners tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, and the
+centroid error takes 20 mismatch samples at each corner.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Centroid error, every corner with mismatch | at most 4.5 mV | 1.99 mV | ss_0C_1v62, sample 15 |
-| Least step between adjacent positions | at least 0.001 mV | 13.68 mV | ss_0C_1v62 |
-| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.73 mV | tt_27C_1v80 |
-| Settled tracking error, typical | at most 4.5 mV | 0.76 mV | tt_27C_1v80 |
-| Settled tracking error, every corner | at most 4.5 mV | 0.82 mV | ff_70C_1v98 |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 46.3 us | ss_0C_1v62 |
-| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 58.2 deg | ff_70C_1v98 |
-| Output loop phase margin with 5 pF | at least 45 deg | 57.6 deg | ff_70C_1v98 |
-| Vout error after start-up | at most 4.5 mV | 0.76 mV | ss_0C_1v62 |
-| Input node distance from vpd after start-up | at most 20 mV | 3.38 mV | ff_70C_1v98 |
-| Supply current, one input lit | at most 500 nA | 136.1 nA | tt_27C_1v80 |
-| Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 |
-| Model against transistors | at most 1 mV | not built | |
-| Sequencer bench, reset test and flow | | not built | |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Centroid error, every corner with mismatch | at most 4.5 mV | 1.93 mV | ss_0C_1v62, sample 5 | array extracted |
+| Least step between adjacent positions | at least 0.001 mV | 13.68 mV | ss_0C_1v62 | array extracted |
+| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.72 mV | tt_27C_1v80 | array extracted |
+| Settled tracking error, typical | at most 4.5 mV | 0.76 mV | tt_27C_1v80 | array extracted |
+| Settled tracking error, every corner | at most 4.5 mV | 0.81 mV | ff_70C_1v98 | array extracted |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 46.8 us | ss_0C_1v62 | array extracted |
+| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.2 deg | ff_70C_1v98 | array extracted |
+| Output loop phase margin with 5 pF | at least 45 deg | 57.7 deg | ff_70C_1v98 | array extracted |
+| Buffer loop phase margin with 5 pF | at least 45 deg | 85.6 deg | ff_70C_1v98 | array extracted |
+| Vout error after start-up | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | array extracted |
+| Input node distance from vpd after start-up | at most 20 mV | 3.38 mV | ff_70C_1v98 | array extracted |
+| Supply current, one input lit | at most 500 nA | 136.1 nA | tt_27C_1v80 | array extracted |
+| Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | array extracted |
+| Supply rise with each injection (project row) | at least 3 nA | 5.86 nA | ss_0C_1v62 | array extracted |
+| Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | extracted |
+| Array DRC (KLayout and Magic) and LVS | clean, match | clean, match | | drawn |
+| Model against transistors | at most 1 mV | not built | | |
+| Sequencer bench, reset test and flow | | not built | | |
 
-The operating point at each corner, the junction current into each input and
-each bench's CPU time are in `doc/operating_point.md`. Everything not yet met
-or not yet built is listed in `signoff/pending`, which `make test` prints.
+The drawn array covers 320 x 131 um (41,852 um2) and carries 4.9 pF of
+extracted wiring capacitance in all. The picture below is made from its
+GDS by `make picture`.
+
+![Drawn array](doc/alcent_array.png)
+
+Beyond the rows, tracking prints the time for Vout to settle within 1 mV
+of its end-of-dwell value after each step, 595 us at worst (the step from
+position 1 to 2 at ff_70C_1v98) in the same run. The records outside CI
+were made with the array extracted: 200 mismatch samples a corner in
+`doc/mismatch.md` (3.12 mV at worst, ss_0C_1v62), the corner crossings in
+`doc/crossings.md` (every row met), and the operating point and each
+bench's CPU time in `doc/operating_point.md`. Everything not yet met or not
+yet built is listed in `signoff/pending`, which `make test` prints.
 
 ## 3. Use
 
 The project needs the tools of this machine image on the path: `signoff`
 (the project's sign-off command), xschem, ngspice with XSPICE and Icarus's
-d_cosim plug-in, Icarus Verilog, Python 3 and the SKY130 kit in `$PDK_ROOT`
-(default `/opt/pdk`).
+d_cosim plug-in, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the
+SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`).
 
 ```
-make sim     # netlist and compile, then the tracking bench at typical
-make test    # measurement cases, then signoff run on signoff/alcent.toml
+make sim     # netlists, layout and sequencer, then the tracking bench at typical
+make test    # measurement cases, then signoff run on both configurations
 ```
 
 `make test` is what `.ci/run` calls. Only a last line of SIGNOFF PASS from
 `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the
-pending list, and is not a sign-off.
+pending list, and is not a sign-off. `signoff/alcent.toml` holds every row
+of the whole circuit, and `signoff/alcent_array.toml` judges the drawn array
+alone (DRC, LVS, extraction and its own centroid row).
 
-Further targets: `make oppoint` rewrites `doc/operating_point.md` (about
-two minutes), and `make check-measure` runs the measurement scripts of the
-benches against the known answers in `tests/cases/`.
+The targets below run outside CI and rewrite their records in `doc/`.
+
+| Target | Record | Run time on 8 cores |
+|---|---|---|
+| `make layout` | `build/layout/alcent_array.gds` and `.mag` | about 1 s |
+| `make picture` | `doc/alcent_array.png` | about 2 s |
+| `make mismatch` | `doc/mismatch.md`, 200 samples a corner | about 4 min |
+| `make crossings` | `doc/crossings.md` | about 4.5 min |
+| `make oppoint` | `doc/operating_point.md` | about 2.5 min |
+| `make check-measure` | measurement scripts against `tests/cases/` | about 10 s |
 
 ## 4. Bench interface
 
@@ -103,9 +132,12 @@ Every bench drives the IP with the values below.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | alcent_cell, alcent_array and the top levels alcent_core and alcent |
+| `layout/` | Magic script of alcent_array, picture generator |
 | `rtl/` | alcent_sequencer.sv |
 | `tb/` | d_cosim wrapper of the sequencer |
 | `benches/` | one ngspice deck a bench, shared measurement scripts in `measure/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/cases/` | measurement cases with known answers |
-| `doc/` | design review, operating point, design failure notes |
+| `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
+| `tests/crossings/` | configuration of the passives crossings |
+| `doc/` | design review, records, layout picture, design failure notes |
