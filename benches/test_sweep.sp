@@ -120,30 +120,8 @@ foreach k 1 2 3 4 5 6 7
   echo "error_mv = $&err"
 end
 
-* Mean supply current over the last 5 ms of each dwell, idle last. The
-* supply sinks current, so a positive mean is a missed reading.
-let idle_avg = 1
-let idle_from = tfirst + 7 * tdwell + 5e-3
-let idle_to = tfirst + 8 * tdwell - 20e-6
-meas tran idle_avg avg i(vdd) from=$&idle_from to=$&idle_to
-let idle_na = -idle_avg * 1e9
-echo "idd_idle_na = $&idle_na"
-let rise_min = 1e6
-foreach k 1 2 3 4 5 6 7
-  let dwell_avg = 1
-  let dwell_from = tfirst + ($k - 1) * tdwell + 5e-3
-  let dwell_to = tfirst + $k * tdwell - 20e-6
-  meas tran dwell_avg avg i(vdd) from=$&dwell_from to=$&dwell_to
-  let rise = -dwell_avg * 1e9 - idle_na
-  if dwell_avg > 0 or idle_avg > 0
-    echo "test_sweep: no supply reading at position $k"
-    let rise = -1e6
-  end
-  echo "idd_rise_na = $&rise"
-  if rise < rise_min
-    let rise_min = rise
-  end
-end
+* Supply current rise at each position over the idle dwell
+source benches/measure/supply_rise.ctl
 echo "idd_rise_min_na = $&rise_min"
 
 * A missed reading or a wrong select fails the sweep outright

@@ -199,9 +199,10 @@ The case below was found by reading the plan, and held when simulated.
        each dwell and prints its rise over idle at each position. An
        injected 1 nA raises it by about 6 nA (1 nA in the follower's
        diode, 5 nA in the pair tail).
-     - test_supply_rise (at least 3 nA, a row of the project's own) and
-       the planted fault dead_select (sel4 of the core wired to vss), which
-       it catches at every corner
+     - test_supply_rise (at least 3 nA, a row of the project's own), the
+       planted fault dead_select (sel4 of the core wired to vss), which it
+       catches at every corner, and the supply_rise cases of
+       ``tests/cases/``
 
 5. Planted faults
 =================
