@@ -37,7 +37,7 @@ the divider laid along the row.
 
 The table below collects the spec tables of `signoff run` on
 `signoff/alcent.toml` and `signoff/alcent_array.toml`, as `.ci/run` ran
-them on a clean clone on 2026-12-22 (2 min 24 s wall on 8 cores). The
+them on a clean clone on 2026-12-22 (2 min 34 s wall on 8 cores). The
 seven cells and the divider are drawn (`layout/alcent_array.tcl`) and run
 on their C-only extraction in every bench. The aggregator, buffer, bias and
 injector outside the array are not drawn and run from their schematics, so
