@@ -116,13 +116,46 @@ doc/alcent_array.png: build/layout/alcent_array.gds layout/render_png.py
 # Model
 # ----------------------------------------------------------------------
 
+# Record of doc/, outside CI: the model bench at the three corners
+.PHONY: model-record
+
+model-record: all
+	python3 benches/model_table.py
+
 # ----------------------------------------------------------------------
 # Sequencer bench and flow
 # ----------------------------------------------------------------------
 
+.PHONY: sequencer-bench sequencer-flow
+
+# Both compile and run on their own, as signoff runs them
+sequencer-bench:
+	bash benches/sequencer.sh
+
+sequencer-flow:
+	python3 benches/flow.py
+
 # ----------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------
+
+# Outside CI: runs every bench the datasheet reads into build/datasheet,
+# then writes doc/datasheet.md and its curves. matplotlib is not on the
+# machine image, so it goes into an environment of its own.
+MATPLOTLIB     := 3.10.3
+DATASHEET_ENV  := build/datasheet/venv
+DATASHEET_PLOT := $(DATASHEET_ENV)/matplotlib-$(MATPLOTLIB).stamp
+
+.PHONY: datasheet
+
+datasheet: all $(DATASHEET_PLOT)
+	$(DATASHEET_ENV)/bin/python benches/datasheet.py
+
+$(DATASHEET_PLOT):
+	rm -rf $(DATASHEET_ENV)
+	python3 -m venv $(DATASHEET_ENV)
+	$(DATASHEET_ENV)/bin/pip install --quiet matplotlib==$(MATPLOTLIB)
+	touch $@
 
 clean:
 	rm -rf build

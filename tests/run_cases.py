@@ -10,6 +10,13 @@ A case states what it expects in comment lines:
     * expect-failed-measure
 Without max or min the last value printed under NAME is compared. A failed
 measure is an ngspice error, and only a case that expects one tolerates it.
+
+A flow_*.txt case holds the reports of a flow run, each after a line
+"=== PATH", and its expectations above the first one. They are written
+to a scratch folder and read by benches/flow.py --reports.
+
+A model_*.py case checks the model bench's reading and fits itself, and
+passes when it exits 0.
 """
 import pathlib
 import re
@@ -91,14 +98,72 @@ def judge(deck: pathlib.Path) -> list[str]:
     return misses
 
 
+def run_flow_reports(case: pathlib.Path) -> tuple[int, str]:
+    with tempfile.TemporaryDirectory() as folder:
+        target = None
+        for line in case.read_text().splitlines():
+            if line.startswith("=== "):
+                target = pathlib.Path(folder) / line[4:].strip()
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_text("")
+            elif target is not None:
+                with open(target, "a") as report:
+                    report.write(line + "\n")
+        done = subprocess.run(
+            [sys.executable, str(ROOT / "benches" / "flow.py"), "--reports", folder],
+            capture_output=True, text=True,
+        )
+    return done.returncode, done.stdout + done.stderr
+
+
+def judge_flow(case: pathlib.Path) -> list[str]:
+    text = case.read_text()
+    header = text.split("\n=== ")[0]
+    wants_error = "* expect-error" in header.splitlines()
+    expects = [EXPECT.match(line) for line in header.splitlines()]
+    expects = [match for match in expects if match]
+    if not wants_error and not expects:
+        return ["the case states no expectation"]
+
+    status, output = run_flow_reports(case)
+    if wants_error:
+        return [] if status != 0 else ["no error was reported"]
+    if status != 0:
+        return [f"flow.py failed: {output.strip().splitlines()[-1:]}"]
+
+    found = figures(output)
+    misses = []
+    for match in expects:
+        pick, name, value, tolerance = match.groups()
+        if name not in found or len(found[name]) != 1:
+            misses.append(f"{name} was not printed once")
+            continue
+        got = found[name][0]
+        if abs(got - float(value)) > float(tolerance):
+            misses.append(f"{name} = {got:g}, expected {value} within {tolerance}")
+    return misses
+
+
+def judge_script(case: pathlib.Path) -> list[str]:
+    done = subprocess.run([sys.executable, str(case)], capture_output=True, text=True)
+    if done.returncode == 0:
+        return []
+    return (done.stdout + done.stderr).strip().splitlines()[-3:] or [f"exit {done.returncode}"]
+
+
 def main() -> int:
-    decks = sorted((ROOT / "tests" / "cases").glob("*.sp"))
-    if not decks:
+    cases = sorted((ROOT / "tests" / "cases").glob("*.sp"))
+    cases += sorted((ROOT / "tests" / "cases").glob("flow_*.txt"))
+    cases += sorted((ROOT / "tests" / "cases").glob("model_*.py"))
+    if not cases:
         print("no cases found")
         return 1
     passed = failed = 0
-    for deck in decks:
-        misses = judge(deck)
+    for deck in cases:
+        if deck.suffix == ".py":
+            misses = judge_script(deck)
+        else:
+            misses = judge_flow(deck) if deck.suffix == ".txt" else judge(deck)
         if misses:
             failed += 1
             print(f"FAIL {deck.name}: {'; '.join(misses)}")
