@@ -139,9 +139,10 @@ sequencer-flow:
 # Datasheet
 # ----------------------------------------------------------------------
 
-# Outside CI: runs every bench the datasheet reads into build/datasheet,
-# then writes doc/datasheet.md and its curves. matplotlib is not on the
-# machine image, so it goes into an environment of its own.
+# Runs outside CI. Every bench that the datasheet reads is run into
+# build/datasheet before doc/datasheet.md and its curves are written.
+# matplotlib is not on the machine image, so it is installed at a pinned
+# version in an environment of its own.
 MATPLOTLIB     := 3.10.3
 DATASHEET_ENV  := build/datasheet/venv
 DATASHEET_PLOT := $(DATASHEET_ENV)/matplotlib-$(MATPLOTLIB).stamp

@@ -57,6 +57,8 @@ xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 cload vout 0 5p
 
 .control
+set wr_singlescale
+set wr_vecnames
 
 foreach k 1 2 3 4 5 6 7
   foreach level 10p 1n
@@ -85,6 +87,11 @@ foreach k 1 2 3 4 5 6 7
     echo "pm_deg = $&pm"
     echo "fc_hz = $&fc"
     echo "gain_1hz_db = $&g1"
+
+    * Loop gain curve of the middle input for the datasheet
+    if $k = 4
+      wrdata input_loop_4_{$level}.txt tdb tph
+    end
 
     alter iinj$k acmag = 0
     alter i$k dc = 10p

@@ -50,7 +50,10 @@ xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 cload vout 0 5p
 
 .control
+set wr_singlescale
+set wr_vecnames
 
+* Loop gain curves with the spot on 4 go to the datasheet
 foreach spot 1 4 7 0
   if $spot > 0
     alter i$spot dc = 1n
@@ -79,6 +82,9 @@ foreach spot 1 4 7 0
   end
   echo "pm_deg = $&pm"
   echo "fc_hz = $&fc"
+  if $spot = 4
+    wrdata output_loop_4.txt tdb tph
+  end
 
   * Buffer loop, voltage injection
   alter vbinj acmag = 1
@@ -103,6 +109,9 @@ foreach spot 1 4 7 0
   echo "buffer_pm_deg = $&pm"
   echo "buffer_fc_hz = $&fc"
   echo "buffer_fr_hz = $&fr"
+  if $spot = 4
+    wrdata buffer_loop_4.txt tdb tph
+  end
 
   if $spot > 0
     alter i$spot dc = 10p

@@ -85,9 +85,12 @@ cload vout 0 5p
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(vout) v(idle) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7)
+save v(vdd) i(vdd) v(vout) v(idle) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(strobe)
 tran 20u 82m 0 20u
 rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata test_sweep_wave.txt v(vout) v(strobe)
 
 let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
 let idark = 10e-12

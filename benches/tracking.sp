@@ -37,6 +37,9 @@ cload vout 0 5p
 .control
 save v(vout)
 tran 2u 130m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata tracking_vout.txt v(vout)
 
 set vprev = 0
 set sprev = 0
