@@ -443,6 +443,8 @@ MODEL_MEANINGS = {
     "i_leak_fa": ("Leakage into an input node", "fA"),
     "r": ("Aggregator ratio r at mid position", ""),
     "r_slope_per_v": ("Slope of r against outb", "1/V"),
+    "n_aggregator": ("Aggregator slope factor", ""),
+    "c_outa_pf": ("Aggregator diode node capacitance", "pF"),
     "c_int_pf": ("Integrating capacitance C_int", "pF"),
     "n_p_dark": ("Pair slope factor n_p, dark tail", ""),
     "n_p_bright": ("Pair slope factor n_p, bright tail", ""),

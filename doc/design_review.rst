@@ -125,8 +125,8 @@ limit, and each is covered by the rows already listed.
 
 The landed circuit was read and run again, with 200 mismatch samples a
 corner and the off-CI crossings, before the array was drawn. The findings
-below were closed while the array was drawn. The model's findings (V5, V7
-and V8) are listed with the parts that they concern in section 4.
+below were closed while the array was drawn. The findings on the model and
+the faults (V5, V7 and V8) are listed in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -204,11 +204,66 @@ The case below was found by reading the plan, and held when simulated.
        catches at every corner, and the supply_rise cases of
        ``tests/cases/``
 
-5. Planted faults
+5. Findings on the model and the faults
+=======================================
+
+The three findings below were closed with the model and the planted faults.
+Each run named is a ``signoff sim`` run at the corner given, with the seven
+cells and the divider on the C-only extraction of the drawn array and the
+other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V5
+     - A compensation fault planted in the op-amp schematic alone leaves the
+       extracted array with its full 1 pF MIM, so input_loop would not see
+       it.
+     - high
+     - The patch cuts C1 from 22 x 22 um to 7 x 7 um in both the op-amp
+       schematic and the layout script, and the fault's build step remakes
+       the netlists, the LVS netlist and the layout.
+     - The fault compensation, caught by phase_margin. input_loop under the
+       patch read 21.5, 23.1 and 19.8 deg at tt_27C_1v80, ss_0C_1v62 and
+       ff_70C_1v98, against 62.0, 64.3 and 59.2 deg clean.
+   * - V7
+     - The ideal weighted mean lies within 0.73 mV of the transistors, so
+       model_agreement alone passes a model with no block parameter.
+     - high
+     - The model carries the tanh split with a slope factor for the dark
+       and the bright tail, and takes every parameter from block runs at
+       its corner, C_gate from the op-amp with its follower (0.995 pF at
+       typical) and the op-amp tail from the op-amp run (31.4 pA). The
+       bench prints the model's and the circuit's own deviation from ideal
+       at each position.
+     - model_agreement and the project's goal of 0.3 mV on it. The model
+       bench read 0.014, 0.024 and 0.007 mV at the three corners, and at
+       tt_27C_1v80 the deviation at position 1 was 0.705 mV in the model
+       against 0.690 mV in the circuit, and at position 7 -0.739 against
+       -0.724 mV (``doc/model.md``). With the tanh replaced by a straight
+       line the error rose to 0.96 mV.
+   * - V8
+     - Extra width on the aggregator's upper device moves r by about
+       1 percent, which tracking_typical cannot see.
+     - medium
+     - The fault draws the lower output device M3 (L = 20 um) at W = 15 um
+       instead of 12 um.
+     - The fault aggregator_width, caught by tracking_typical (11.78 mV
+       under the patch against 0.76 mV clean, tt_27C_1v80). The model's
+       printed r moved from 1.0003 to 1.2424 in the same patched copy
+       (``doc/fault_aggregator.md``).
+
+6. Planted faults
 =================
 
 Each fault is a patch in ``tests/faults/`` that the sign-off applies to a
-copy of the project. The table lists those built so far.
+copy of the project, and must turn the row named below from met to failed.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +275,19 @@ copy of the project. The table lists those built so far.
    * - divider_tap
      - Tap p4 of the drawn divider strapped between the second and third
        legs of R4, so that R3 and R4 differ by 20 percent.
-     - LVS of alcent_array
+     - LVS of alcent_array (``signoff/alcent_array.toml``)
    * - dead_select
      - sel4 of the core wired to vss in the top level, so input 4 is never
        injected.
      - test_supply_rise
+   * - compensation
+     - The op-amp's compensation capacitor at a tenth of its value, in the
+       schematic and the layout script.
+     - phase_margin
+   * - aggregator_width
+     - The aggregator's lower output device 15 um wide instead of 12 um.
+     - tracking_typical
+   * - sequencer_idle
+     - The sequencer's idle term also takes sel[6], so the strobe after
+       position 7 leaves a state with neither a select nor idle.
+     - sequencer_bench

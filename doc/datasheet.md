@@ -180,7 +180,7 @@ The real-number model (model/alcent.sv) takes its parameters from block runs of 
 | Leakage into an input node (`i_leak_fa`) | fA | 1.1462 | 0.51651 | 71.649 |
 | Aggregator ratio r at mid position (`r`) |  | 1.0003 | 0.99985 | 1.0007 |
 | Slope of r against outb (`r_slope_per_v`) | 1/V | 0.0083794 | 0.010188 | 0.0064384 |
-| n_aggregator (`n_aggregator`) |  | 1.5604 | 1.5728 | 1.5508 |
+| Aggregator slope factor (`n_aggregator`) |  | 1.5604 | 1.5728 | 1.5508 |
 | Pair slope factor n_p, dark tail (`n_p_dark`) |  | 1.2621 | 1.323 | 1.2117 |
 | Pair slope factor n_p, bright tail (`n_p_bright`) |  | 1.9771 | 2.143 | 1.7255 |
 | Pair offset Vos of cell 1 (`vos_mv_1`) | mV | -0.00093562 | -0.0045414 | 0.0055451 |
@@ -201,7 +201,7 @@ The real-number model (model/alcent.sv) takes its parameters from block runs of 
 | Buffer offset (`buffer_offset_mv`) | mV | 0.6801 | 1.0816 | 0.056401 |
 | Buffer transconductance (`gm_buffer_ns`) | nS | 859.75 | 829.63 | 819.56 |
 | Buffer tail current (`i_buffer_na`) | nA | 64.478 | 59.517 | 67.036 |
-| c_outa_pf (`c_outa_pf`) |  | 1.838 | 1.8798 | 1.7896 |
+| Aggregator diode node capacitance (`c_outa_pf`) | pF | 1.838 | 1.8798 | 1.7896 |
 | Integrating capacitance C_int (`c_int_pf`) | pF | 2.2762 | 2.5286 | 2.0384 |
 | Load on Vout with the feedback gates (`c_vout_pf`) | pF | 7.2002 | 7.335 | 7.089 |
 | Largest difference of the model from the transistors (`error_mv`) | mV | 0.014437 | 0.023984 | 0.0068968 |
