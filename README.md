@@ -37,7 +37,8 @@ the divider laid along the row.
 
 The table below collects the spec tables of `signoff run` on
 `signoff/alcent.toml` and `signoff/alcent_array.toml`, as `.ci/run` ran
-them on a clean clone on 2026-12-22 (2 min 34 s wall on 8 cores). The
+them on a clean clone on 2026-12-22 (3 min 38 s wall on 8 cores), and both
+end SIGNOFF PASS with every fault caught. The
 seven cells and the divider are drawn (`layout/alcent_array.tcl`) and run
 on their C-only extraction in every bench. The aggregator, buffer, bias and
 injector outside the array are not drawn and run from their schematics, so
@@ -63,8 +64,13 @@ centroid error takes 20 mismatch samples at each corner.
 | Supply rise with each injection (project row) | at least 3 nA | 5.86 nA | ss_0C_1v62 | array extracted |
 | Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | extracted |
 | Array DRC (KLayout and Magic) and LVS | clean, match | clean, match | | drawn |
-| Model against transistors | at most 1 mV | not built | | |
-| Sequencer bench, reset test and flow | | not built | | |
+| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.014 mV | tt_27C_1v80 | model against array extracted |
+| Sequencer bench around the model, failed checks | none | 0 | one run | RTL and model in Icarus |
+| Sequencer outputs unknown after reset | none | 0 | one run | RTL in Icarus |
+| Sequencer layout, routing and antenna violations | none | 0 | one run | sky130hd, routed |
+| Sequencer setup slack, strobe at 10 ns, 5 % derate | at least 0 ns | 5.30 ns | slow library (ss, -40 C, 1.60 V) | sky130hd, routed |
+| Sequencer hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast library (ff, -40 C, 1.95 V) | sky130hd, routed |
+| Planted faults | every one caught | 4 of 4, and 1 of 1 in the array | | |
 
 The drawn array covers 320 x 131 um (41,852 um2) and carries 4.9 pF of
 extracted wiring capacitance in all. The picture below is made from its
@@ -78,15 +84,28 @@ position 1 to 2 at ff_70C_1v98) in the same run. The records outside CI
 were made with the array extracted: 200 mismatch samples a corner in
 `doc/mismatch.md` (3.12 mV at worst, ss_0C_1v62), the corner crossings in
 `doc/crossings.md` (every row met), and the operating point and each
-bench's CPU time in `doc/operating_point.md`. Everything not yet met or not
-yet built is listed in `signoff/pending`, which `make test` prints.
+bench's CPU time in `doc/operating_point.md`. `doc/datasheet.md` gives every
+figure at the three corners with its run, the model's parameters and the
+main curves. `signoff/pending`, which `make test` prints, lists what is
+open, and is empty.
+
+Two checks are not made on the sequencer's routed layout. signoff runs no
+DRC or LVS on it, because the specification judges the sequencer by the
+flow's own routing and antenna counts and its slack. Both flow corners are
+timed on the one parasitic extraction that the flow writes, with no spread
+of wire resistance or capacitance between them. The kit's sky130hd
+libraries stop at 1.95 V, so the fast corner is timed there, 30 mV below
+the highest supply.
 
 ## 3. Use
 
 The project needs the tools of this machine image on the path: `signoff`
 (the project's sign-off command), xschem, ngspice with XSPICE and Icarus's
-d_cosim plug-in, Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the
-SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`).
+d_cosim plug-in, Icarus Verilog, Magic, Netgen, KLayout, Yosys, OpenROAD
+with the OpenROAD flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`),
+Python 3 and the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`).
+`make datasheet` also installs matplotlib from PyPI, at a pinned version,
+into an environment under `build/`.
 
 ```
 make sim     # netlists, layout and sequencer, then the tracking bench at typical
@@ -108,7 +127,11 @@ The targets below run outside CI and rewrite their records in `doc/`.
 | `make mismatch` | `doc/mismatch.md`, 200 samples a corner | about 4 min |
 | `make crossings` | `doc/crossings.md` | about 4.5 min |
 | `make oppoint` | `doc/operating_point.md` | about 2.5 min |
-| `make check-measure` | measurement scripts against `tests/cases/` | about 10 s |
+| `make datasheet` | `doc/datasheet.md` and its curves | about 6 min |
+| `make model-record` | `doc/model.md`, the model at three corners | about 1 min |
+| `make sequencer-bench` | the sequencer bench and reset test alone | about 7 s |
+| `make sequencer-flow` | the sequencer through the flow, `build/flow/` | about 1 min |
+| `make check-measure` | measurement scripts against `tests/cases/` | about 15 s |
 
 ## 4. Bench interface
 
@@ -134,10 +157,12 @@ Every bench drives the IP with the values below.
 | `spice/` | alcent_cell, alcent_array and the top levels alcent_core and alcent |
 | `layout/` | Magic script of alcent_array, picture generator |
 | `rtl/` | alcent_sequencer.sv |
-| `tb/` | d_cosim wrapper of the sequencer |
-| `benches/` | one ngspice deck a bench, shared measurement scripts in `measure/` |
+| `model/` | real-number model alcent.sv and its block-run decks |
+| `tb/` | d_cosim wrapper, self-checking bench and reset test of the sequencer |
+| `flow/` | ORFS configuration, constraints and script of the sequencer |
+| `benches/` | one ngspice deck or command a bench, shared measurement scripts in `measure/`, record generators |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/cases/` | measurement cases with known answers |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `tests/crossings/` | configuration of the passives crossings |
-| `doc/` | design review, records, layout picture, design failure notes |
+| `doc/` | datasheet and its curves, design review, records, layout picture, design failure notes |
