@@ -37,7 +37,7 @@ the divider laid along the row.
 
 The table below collects the spec tables of `signoff run` on
 `signoff/alcent.toml` and `signoff/alcent_array.toml`, as `.ci/run` ran
-them on a clean clone on 2026-12-22 (3 min 38 s wall on 8 cores), and both
+them on a clean clone on 2026-12-22 (3 min 33 s wall on 8 cores), and both
 end SIGNOFF PASS with every fault caught. The
 seven cells and the divider are drawn (`layout/alcent_array.tcl`) and run
 on their C-only extraction in every bench. The aggregator, buffer, bias and
