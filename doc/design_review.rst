@@ -84,7 +84,9 @@ covers it.
      - high
      - 10 ms dwell in tracking and test_sweep, the error printed at the end
        of each dwell, and the slew carried in the model.
-     - tracking, test_sweep, model_agreement (model not built yet)
+     - tracking, test_sweep. The model slews its follower gates at
+       i_amp / C_gate from the model bench's block runs. model_agreement
+       compares settled values only and does not exercise the slew.
 
 2. Changes during design
 ========================
