@@ -44,6 +44,8 @@ wrdata tracking_vout.txt v(vout)
 set vprev = 0
 set sprev = 0
 let settle_worst = 0
+let excursion_worst = 0
+let overshoot_worst = 0
 let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
 let idx = 0
 
@@ -88,11 +90,26 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
     end
   end
 
+  * Wrong-way move and overshoot from the step instant
+  if idx > 0
+    source benches/measure/step_response.ctl
+    echo "excursion_mv_{$sprev}to{$spot} = $&excursion"
+    echo "overshoot_mv_{$sprev}to{$spot} = $&overshoot"
+    if excursion > excursion_worst
+      let excursion_worst = excursion
+    end
+    if overshoot > overshoot_worst
+      let overshoot_worst = overshoot
+    end
+  end
+
   set vprev = $&vo
   set sprev = $spot
   let idx = idx + 1
 end
 echo "settle_us = $&settle_worst"
+echo "excursion_mv = $&excursion_worst"
+echo "overshoot_mv = $&overshoot_worst"
 
 .endc
 .end
