@@ -15,7 +15,7 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=pbias}
 T {Pair bodies sit on the tail in their own well. That removes the body effect and leaves the tail 0.4 V of headroom at 1.62 V.} -400 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 -200 0 0 {name=M1 L=2 W=16 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 150 -200 0 0 {name=M1[7:0] L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,7 +27,8 @@ N 170 -170 170 -150 {lab=tail}
 C {lab_pin.sym} 170 -150 0 1 {name=l3 lab=tail}
 N 170 -200 190 -200 {lab=vdd}
 C {lab_pin.sym} 190 -200 0 1 {name=l4 lab=vdd}
-T {tail 64 nA, same size as the bias diode} 220 -210 0 0 0.2 0.2 {}
+T {tail, 8 units of the pbias diode: 64 nA.
+The output-loop margin rests on this current.} 260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 L=0.5 W=160 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
