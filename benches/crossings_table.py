@@ -14,20 +14,25 @@ PASSIVES = "tests/crossings/alcent_passives.toml"
 OUT = "build/crossings"
 BENCHES = ["centroid", "tracking", "input_loop", "output_loop", "startup"]
 WORKERS = 3
+TYPICAL = "tt_27C_1v80"
 
-# Tag, process, temperature, supply, passives, configuration, corner run,
-# options, and the CI corner whose rows apply
+# Tag, process, temperature, supply, bias current, passives, configuration,
+# corner run, options, and the CI corner whose rows apply
 CROSSINGS = [
-    ("ss_70C_1v62", "ss", 70, 1.62, "high", CONFIG, "ss_0C_1v62",
+    ("ss_70C_1v62", "ss", 70, 1.62, 1.0, "high", CONFIG, "ss_0C_1v62",
      ["--at", "temp=70"], "ss_0C_1v62"),
-    ("ff_0C_1v98", "ff", 0, 1.98, "low", CONFIG, "ff_70C_1v98",
+    ("ff_0C_1v98", "ff", 0, 1.98, 1.0, "low", CONFIG, "ff_70C_1v98",
      ["--at", "temp=0"], "ff_70C_1v98"),
-    ("ff_70C_1v62", "ff", 70, 1.62, "low", CONFIG, "ff_70C_1v98",
+    ("ff_70C_1v62", "ff", 70, 1.62, 1.0, "low", CONFIG, "ff_70C_1v98",
      ["--at", "vdd=1.62"], "ff_70C_1v98"),
-    ("ss_0C_1v62_rclow", "ss", 0, 1.62, "low", PASSIVES, "ss_0C_1v62_rclow",
+    ("ss_0C_1v62_rclow", "ss", 0, 1.62, 1.0, "low", PASSIVES, "ss_0C_1v62_rclow",
      [], "ss_0C_1v62"),
-    ("ff_70C_1v98_rchigh", "ff", 70, 1.98, "high", PASSIVES, "ff_70C_1v98_rchigh",
+    ("ff_70C_1v98_rchigh", "ff", 70, 1.98, 1.0, "high", PASSIVES, "ff_70C_1v98_rchigh",
      [], "ff_70C_1v98"),
+    ("tt_27C_1v80_ibias0n7", "tt", 27, 1.80, 0.7, "typical", CONFIG, TYPICAL,
+     ["--at", "ibias_dc=0.7n"], TYPICAL),
+    ("tt_27C_1v80_ibias1n3", "tt", 27, 1.80, 1.3, "typical", CONFIG, TYPICAL,
+     ["--at", "ibias_dc=1.3n"], TYPICAL),
 ]
 
 # Figures printed without a row, worst taken as the largest
@@ -54,7 +59,7 @@ def limit(row: dict) -> str:
 
 
 def run(crossing: tuple, bench: str) -> dict:
-    tag, _, _, _, _, config, corner, extra, _ = crossing
+    tag, _, _, _, _, _, config, corner, extra, _ = crossing
     out = f"{OUT}/{tag}/{bench}"
     status = simulate(bench, corner, out, extra, config)
     readings: dict[str, list[float]] = {}
@@ -93,7 +98,8 @@ def main() -> int:
         "",
         "CI runs every row at the three corners of the sign-off configuration. The",
         "crossings below move the temperature, the supply or the passives of one of",
-        "those corners to the opposite extreme. Each was run once with the centroid,",
+        "those corners to the opposite extreme, or the bench bias current ibias of",
+        "the typical corner 30 percent either way. Each was run once with the centroid,",
         "tracking, input_loop, output_loop and startup benches, on the netlists that",
         "the sign-off configuration names. The passives crossings use",
         f"`{PASSIVES}`, which includes the sign-off",
@@ -103,12 +109,12 @@ def main() -> int:
         "",
         "The table gives the conditions of each crossing.",
         "",
-        "| Crossing | Process | Temperature (C) | vdd (V) | Resistors, capacitors | Run as |",
-        "|---|---|---|---|---|---|",
+        "| Crossing | Process | Temperature (C) | vdd (V) | ibias (nA) | Resistors, capacitors | Run as |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for tag, process, temp, vdd, passives, _, corner, extra, _ in CROSSINGS:
+    for tag, process, temp, vdd, ibias, passives, _, corner, extra, _ in CROSSINGS:
         moved = f"{corner} {' '.join(extra)}".strip()
-        lines.append(f"| {tag} | {process} | {temp} | {vdd:.2f} | {passives} | {moved} |")
+        lines.append(f"| {tag} | {process} | {temp} | {vdd:.2f} | {ibias:.1f} | {passives} | {moved} |")
 
     lines += [
         "",
@@ -117,7 +123,7 @@ def main() -> int:
         "The table gives the worst value of each row at each crossing, and marks",
         "a missed limit. A row with mismatch takes its samples as in CI",
         f"({samples} for centroid_error). Rows that the specification sets at the",
-        "typical corner alone are left out.",
+        "typical corner alone are left out, the ibias crossings included.",
         "",
         "| Row | Bench | Limit | " + " | ".join(tags) + " |",
         "|---|---|---|" + "---|" * len(tags),
@@ -125,11 +131,11 @@ def main() -> int:
     missed = []
     for name, row in table.items():
         bench, figure = row["figure"].split(".")
-        if bench not in BENCHES:
+        if bench not in BENCHES or row.get("corners") == [TYPICAL]:
             continue
         cells = []
         for crossing in CROSSINGS:
-            tag, base = crossing[0], crossing[8]
+            tag, base = crossing[0], crossing[9]
             if base not in row.get("corners", [base]):
                 cells.append("not run")
                 continue
