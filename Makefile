@@ -9,9 +9,9 @@ CONFIG   := signoff/alcent.toml
 CONFIGS  := signoff/alcent.toml signoff/alcent_array.toml
 PYTHON_EXE ?= python3
 
-CELLS := alcent_opamp alcent_follower alcent_pair alcent_switch \
-         alcent_divider alcent_aggregator alcent_buffer alcent_bias \
-         alcent_injector
+CELLS := alcent_opamp alcent_assist alcent_follower alcent_pair \
+         alcent_switch alcent_divider alcent_aggregator alcent_buffer \
+         alcent_bias alcent_clamp alcent_injector
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/rtl/alcent_sequencer_cosim.vvp
@@ -35,7 +35,8 @@ build/xschem/%.spice: xschem/%.sch
 	@! grep -qi 'error' build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
 
 # Array schematic for LVS: the leaves it holds, the cell and the array
-ARRAY_LEAVES := alcent_opamp alcent_follower alcent_pair alcent_switch alcent_divider
+ARRAY_LEAVES := alcent_opamp alcent_assist alcent_follower alcent_pair alcent_switch \
+                alcent_divider
 
 lvs-netlist: build/lvs/alcent_array.spice
 

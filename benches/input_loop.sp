@@ -1,4 +1,4 @@
-ALCENT input loop stability, each input at 10 pA and 1 nA
+ALCENT input loop stability, each input at 10 pA, 1 nA and 10 nA
 * ----------------------------------------------------------------------
 * input_loop.sp: phase margin of each active-input loop
 * ----------------------------------------------------------------------
@@ -53,7 +53,7 @@ iinj7 0 sense7 dc 0 ac 0
 xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 + sense1 sense2 sense3 sense4 sense5 sense6 sense7
 + vout vout vout vref_lo vref_hi vpd ibias itest
-+ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle outa outa  alcent_core
 cload vout 0 5p
 
 .control
@@ -61,7 +61,7 @@ set wr_singlescale
 set wr_vecnames
 
 foreach k 1 2 3 4 5 6 7
-  foreach level 10p 1n
+  foreach level 10p 1n 10n
     alter i$k dc = $level
     op
 

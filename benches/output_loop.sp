@@ -1,11 +1,12 @@
-ALCENT output loop stability, spot on 1, 4, 7 and all dark
+ALCENT output loop stability, spot on 1, 4, 7, all dark and 10 nA on 4
 * ----------------------------------------------------------------------
-* output_loop.sp: phase margin of the Vout loop and of the buffer's loop
+* output_loop.sp: margins of the Vout, buffer and mirror gate loops
 * ----------------------------------------------------------------------
 * The outer loop is broken between the buffer output vout and the pair
 * gates fb, the buffer's own loop between vout and its inverting input
-* inn. Each is measured with the other closed. Spot 0 is the all-dark
-* case.
+* inn, the mirror gate loop between outa and the driver input drive. Each
+* is measured with the others closed. Spot 0 is the all-dark case, spot 44
+* a 10 nA spot on input 4.
 * The seven gates load vout about as much as the 5 pF, so a voltage probe
 * alone would misread the loop. Both injections are used, and
 * T = (Tv Ti - 1) / (Tv + Ti + 2).
@@ -36,17 +37,19 @@ cpd5 in5 0 0.5p
 cpd6 in6 0 0.5p
 cpd7 in7 0 0.5p
 
-* Loop probes, outer loop and buffer loop
+* Loop probes, outer, buffer and mirror gate loops
 vinj  fb  vout dc 0 ac 0
 iinj  0   fb   dc 0 ac 0
 vbinj inn vout dc 0 ac 0
 ibinj 0   inn  dc 0 ac 0
+vminj drive outa dc 0 ac 0
+iminj 0   drive dc 0 ac 0
 
 * Device under test, input loops closed
 xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 + in1 in2 in3 in4 in5 in6 in7
 + vout fb inn vref_lo vref_hi vpd ibias itest
-+ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle  alcent_core
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle outa drive  alcent_core
 cload vout 0 5p
 
 .control
@@ -54,9 +57,14 @@ set wr_singlescale
 set wr_vecnames
 
 * Loop gain curves with the spot on 4 go to the datasheet
-foreach spot 1 4 7 0
+foreach spot 1 4 7 0 44
+  if $spot = 44
+    alter i4 dc = 10n
+  end
   if $spot > 0
-    alter i$spot dc = 1n
+    if $spot < 8
+      alter i$spot dc = 1n
+    end
   end
   op
 
@@ -113,8 +121,36 @@ foreach spot 1 4 7 0
     wrdata buffer_loop_4.txt tdb tph
   end
 
+  * Mirror gate loop, voltage injection
+  alter vminj acmag = 1
+  alter iminj acmag = 0
+  ac dec 50 1 100meg
+  set pv = $curplot
+  let tv = -v(outa) / v(drive)
+
+  * Mirror gate loop, current injection
+  alter vminj acmag = 0
+  alter iminj acmag = 1
+  ac dec 50 1 100meg
+  let iy = i(vminj)
+  let ti = iy / (1 - iy)
+  alter iminj acmag = 0
+
+  * Mirror gate loop gain, read at its falling crossing
+  source benches/measure/loop_gain.ctl
+  if pm < -999
+    echo "output_loop: no falling crossing of the mirror gate loop, spot $spot"
+  end
+  echo "mirror_pm_deg = $&pm"
+  echo "mirror_fc_hz = $&fc"
+
+  if $spot = 44
+    alter i4 dc = 10p
+  end
   if $spot > 0
-    alter i$spot dc = 10p
+    if $spot < 8
+      alter i$spot dc = 10p
+    end
   end
 end
 .endc

@@ -2,10 +2,11 @@
 * alcent_cell.spice: one input channel of the centroid array
 * ----------------------------------------------------------------------
 
-.subckt alcent_cell vdd vss in sense vpd pos fb outa outb nbias inj sel
+.subckt alcent_cell vdd vss in sense vpd pos fb outa outb nbias inj sel clamp
 
 * Active-input mirror
 xamp  vdd vss vpd sense gate nbias  alcent_opamp
+xast  vdd vss sense vpd nbias gate clamp  alcent_assist
 xfol  vdd vss gate in tail          alcent_follower
 
 * Tail-steered pair and test switch

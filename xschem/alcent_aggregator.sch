@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ----------------------------------------------------------------------
-* alcent_aggregator.sch: pair current mirror and integrating capacitor
+* alcent_aggregator.sch: current mirror and integrating capacitor
 * ----------------------------------------------------------------------
 }
 G {}
@@ -8,66 +8,88 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=vss}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=outa}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=outb}
-T {Each side is a self-cascode. The upper device has 40 times the W/L of the lower one, which holds the lower drain near 70 mV} -400 -420 0 0 0.2 0.2 {}
-T {and keeps the ratio within 0.1 percent while outa sits at VGS and outb anywhere from 355 to 445 mV.} -400 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=1 W=24 nf=1 mult=1
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -120 0 0 {name=p3 lab=outa}
+C {ipin.sym} -400 -80 0 0 {name=p4 lab=drive}
+C {iopin.sym} -400 -40 0 0 {name=p5 lab=outb}
+T {Each side is a self-cascode. The upper device has 40 times the W/L of the lower one, which holds the lower drain near 70 mV} -400 -760 0 0 0.2 0.2 {}
+T {and keeps the ratio within 0.1 percent while outb sits anywhere from 355 to 445 mV.} -400 -720 0 0 0.2 0.2 {}
+T {M5 drives the mirror gates from outa, so outa carries only the pair drains and one small gate.} -400 -680 0 0 0.2 0.2 {}
+T {When line A falls, outa falls with it and its charge would leave outb through the mirror. The drain of M5 rises by} -400 -640 0 0 0.2 0.2 {}
+T {about as much, and C2 returns that charge to outb. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 20 -230 20 -250 {lab=outa}
-C {lab_pin.sym} 20 -250 0 1 {name=l1 lab=outa}
-N -20 -200 -40 -200 {lab=outa}
-C {lab_pin.sym} -40 -200 0 0 {name=l2 lab=outa}
-N 20 -170 20 -150 {lab=mida}
-C {lab_pin.sym} 20 -150 0 1 {name=l3 lab=mida}
-N 20 -200 40 -200 {lab=vss}
-C {lab_pin.sym} 40 -200 0 1 {name=l4 lab=vss}
-T {diode upper, W/L 40x lower} 70 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=20 W=12 nf=1 mult=1
+C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=outa}
+C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=mirror}
+C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=mida}
+C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vss}
+T {diode upper, W/L 40x lower} -60 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -100 0 0 {name=M1 L=20 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 20 -30 20 -50 {lab=mida}
-C {lab_pin.sym} 20 -50 0 1 {name=l5 lab=mida}
-N -20 0 -40 0 {lab=outa}
-C {lab_pin.sym} -40 0 0 0 {name=l6 lab=outa}
-N 20 30 20 50 {lab=vss}
-C {lab_pin.sym} 20 50 0 1 {name=l7 lab=vss}
-N 20 0 40 0 {lab=vss}
-C {lab_pin.sym} 40 0 0 1 {name=l8 lab=vss}
-T {diode lower, W*L 240 um2 for offset} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M4 L=1 W=24 nf=1 mult=1
+C {lab_pin.sym} 180 -130 0 1 {name=l5 lab=mida}
+C {lab_pin.sym} 140 -100 0 0 {name=l6 lab=mirror}
+C {lab_pin.sym} 180 -70 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 180 -100 0 1 {name=l8 lab=vss}
+T {diode lower, W*L 240 um2 for offset} 100 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -100 0 0 {name=M4 L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 420 -230 420 -250 {lab=outb}
-C {lab_pin.sym} 420 -250 0 1 {name=l9 lab=outb}
-N 380 -200 360 -200 {lab=outa}
-C {lab_pin.sym} 360 -200 0 0 {name=l10 lab=outa}
-N 420 -170 420 -150 {lab=midb}
-C {lab_pin.sym} 420 -150 0 1 {name=l11 lab=midb}
-N 420 -200 440 -200 {lab=vss}
-C {lab_pin.sym} 440 -200 0 1 {name=l12 lab=vss}
-T {output upper, matched to M2} 470 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=20 W=12 nf=1 mult=1
+C {lab_pin.sym} 340 -130 0 1 {name=l9 lab=outb}
+C {lab_pin.sym} 300 -100 0 0 {name=l10 lab=mirror}
+C {lab_pin.sym} 340 -70 0 1 {name=l11 lab=midb}
+C {lab_pin.sym} 340 -100 0 1 {name=l12 lab=vss}
+T {output upper, matched to M2} 260 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M3 L=20 W=12 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 420 -30 420 -50 {lab=midb}
-C {lab_pin.sym} 420 -50 0 1 {name=l13 lab=midb}
-N 380 0 360 0 {lab=outa}
-C {lab_pin.sym} 360 0 0 0 {name=l14 lab=outa}
-N 420 30 420 50 {lab=vss}
-C {lab_pin.sym} 420 50 0 1 {name=l15 lab=vss}
-N 420 0 440 0 {lab=vss}
-C {lab_pin.sym} 440 0 0 1 {name=l16 lab=vss}
-T {output lower, matched to M1} 470 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-N 800 -30 800 -50 {lab=outb}
-C {lab_pin.sym} 800 -50 0 1 {name=l17 lab=outb}
-N 800 30 800 50 {lab=vss}
-C {lab_pin.sym} 800 50 0 1 {name=l18 lab=vss}
-T {C_int 2 pF, bottom plate on vss} 870 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -130 0 1 {name=l13 lab=midb}
+C {lab_pin.sym} 460 -100 0 0 {name=l14 lab=mirror}
+C {lab_pin.sym} 500 -70 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 500 -100 0 1 {name=l16 lab=vss}
+T {output lower, matched to M1} 420 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 -100 0 0 {name=M5 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 660 -130 0 1 {name=l17 lab=lift}
+C {lab_pin.sym} 620 -100 0 0 {name=l18 lab=drive}
+C {lab_pin.sym} 660 -70 0 1 {name=l19 lab=mirror}
+C {lab_pin.sym} 660 -100 0 1 {name=l20 lab=vss}
+T {gate driver, low VT keeps outa below 0.8 V} 580 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M6 L=2 W=4.8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=mirror}
+C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=mirror}
+C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 820 -100 0 1 {name=l24 lab=vss}
+T {driver load, about 4x line A} 740 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -100 0 0 {name=M7 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -130 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 940 -100 0 0 {name=l26 lab=lift}
+C {lab_pin.sym} 980 -70 0 1 {name=l27 lab=lift}
+C {lab_pin.sym} 980 -100 0 1 {name=l28 lab=vdd}
+T {driver drain load, swings against outa} 900 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -100 0 0 {name=C1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+N 1120 -130 1120 -150 {lab=outb}
+C {lab_pin.sym} 1120 -150 0 1 {name=l29 lab=outb}
+N 1120 -70 1120 -50 {lab=vss}
+C {lab_pin.sym} 1120 -50 0 1 {name=l30 lab=vss}
+T {C_int, with C2 about 1.2 pF} 1060 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+N 0 70 0 50 {lab=lift}
+C {lab_pin.sym} 0 50 0 1 {name=l31 lab=lift}
+N 0 130 0 150 {lab=outb}
+C {lab_pin.sym} 0 150 0 1 {name=l32 lab=outb}
+T {0.3 pF, cancels the charge of outa} -60 145 0 0 0.2 0.2 {}
