@@ -84,9 +84,21 @@ foreach k 1 2 3 4 5 6 7
     if pm < -999
       echo "input_loop: no unity crossing at input $k, $level"
     end
-    echo "pm_deg = $&pm"
-    echo "fc_hz = $&fc"
-    echo "gain_1hz_db = $&g1"
+    if $level = 10n
+      echo "pm_10na_deg = $&pm"
+    else
+      echo "pm_deg = $&pm"
+    end
+    if $level = 10n
+      echo "fc_10na_hz = $&fc"
+    else
+      echo "fc_hz = $&fc"
+    end
+    if $level = 10n
+      echo "gain_1hz_10na_db = $&g1"
+    else
+      echo "gain_1hz_db = $&g1"
+    end
 
     * Loop gain curve of the middle input for the datasheet
     if $k = 4

@@ -88,8 +88,16 @@ foreach spot 1 4 7 0 44
   if pm < -999
     echo "output_loop: no unity crossing, spot $spot"
   end
-  echo "pm_deg = $&pm"
-  echo "fc_hz = $&fc"
+  if $spot = 44
+    echo "pm_10na_deg = $&pm"
+  else
+    echo "pm_deg = $&pm"
+  end
+  if $spot = 44
+    echo "fc_10na_hz = $&fc"
+  else
+    echo "fc_hz = $&fc"
+  end
   if $spot = 4
     wrdata output_loop_4.txt tdb tph
   end
@@ -114,9 +122,21 @@ foreach spot 1 4 7 0 44
   if pm < -999
     echo "output_loop: no falling crossing of the buffer loop, spot $spot"
   end
-  echo "buffer_pm_deg = $&pm"
-  echo "buffer_fc_hz = $&fc"
-  echo "buffer_fr_hz = $&fr"
+  if $spot = 44
+    echo "buffer_pm_10na_deg = $&pm"
+  else
+    echo "buffer_pm_deg = $&pm"
+  end
+  if $spot = 44
+    echo "buffer_fc_10na_hz = $&fc"
+  else
+    echo "buffer_fc_hz = $&fc"
+  end
+  if $spot = 44
+    echo "buffer_fr_10na_hz = $&fr"
+  else
+    echo "buffer_fr_hz = $&fr"
+  end
   if $spot = 4
     wrdata buffer_loop_4.txt tdb tph
   end
@@ -141,8 +161,16 @@ foreach spot 1 4 7 0 44
   if pm < -999
     echo "output_loop: no falling crossing of the mirror gate loop, spot $spot"
   end
-  echo "mirror_pm_deg = $&pm"
-  echo "mirror_fc_hz = $&fc"
+  if $spot = 44
+    echo "mirror_pm_10na_deg = $&pm"
+  else
+    echo "mirror_pm_deg = $&pm"
+  end
+  if $spot = 44
+    echo "mirror_fc_10na_hz = $&fc"
+  else
+    echo "mirror_fc_hz = $&fc"
+  end
 
   if $spot = 44
     alter i4 dc = 10p
