@@ -77,12 +77,12 @@ proc ntap_li {x1 y1 x2 y2} { tap nsubdiff $x1 $y1 $x2 $y2 0 }
 # guard ring, because each block draws one well and its own tap strips.
 array set device_cells {}
 
-proc device {name type width length x y {orient 0}} {
+proc device {name type width length x y {orient 0} {fingers 1}} {
     global device_cells
-    set key $type/$width/$length
+    set key $type/$width/$length/$fingers
     if {![info exists device_cells($key)]} {
         set device_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w $width l $length nf 1 m 1 guard 0 botc 0]
+            w $width l $length nf $fingers m 1 guard 0 botc 0]
     }
     place $device_cells($key) $name $x $y $orient
 }
@@ -125,16 +125,18 @@ proc gate_y {type width y} {
 set pitch 40.0
 set tapx  20.0
 
-# Buses, bottom to top: name, centre, width
+# Buses, bottom to top: name, centre, width; the shield keeps fb off nbias
 set buses {
-    vdd   72.75 1.5
-    outa  74.30 0.6
-    outb  75.40 0.6
-    fb    76.50 0.6
-    nbias 77.60 0.6
-    vpd   78.70 0.6
-    inj   79.80 0.6
-    vss   81.35 1.5
+    vdd    72.75 1.5
+    outa   74.30 0.6
+    outb   75.40 0.6
+    fb     76.50 0.6
+    shield 77.60 0.6
+    nbias  78.70 0.6
+    vpd    79.80 0.6
+    inj    80.90 0.6
+    clamp  82.00 0.6
+    vss    83.55 1.5
 }
 foreach {name centre width} $buses { set bus_y($name) $centre }
 
@@ -143,6 +145,23 @@ array set track_x {
     tail 1.855  mida 12.8  midb 13.8  outa 23.0  outb 25.0
     pos  31.0   fb   32.0  vdd  34.0  vss  36.0
 }
+
+# Vertical metal3 tracks above the buses: the select at the far margin
+# behind a vpd track, the per-cell pins and the bias feeds
+array set upper_x {
+    vdd    0.6    in     10.8   sense  11.8   strap  12.85
+    vpd    19.9   mir    23.745 out    28.945 nbias  30.7
+    clamp  35.2   gate   37.4   shield 38.75  sel    39.55
+    inj    8.5
+}
+
+# Metal2 lanes between the vss bus and the NMOS row
+set sel_lane 84.75
+set vpd_lane 85.45
+
+# Upper n-well from this height to the top of the cell
+set well_bottom 103.3
+set cell_height 127.5
 
 # ----------------------------------------------------------------------
 # Pair block: lower fingers W=10 L=10 and cascode fingers W=15 L=0.6,
@@ -242,201 +261,409 @@ proc gate_y_down {type width y} {
     return [expr {2 * $y - [gate_y $type $width $y]}]
 }
 
+# Dummy of one finger: gate strip joined to both source and drain strips
+proc tie_dummy {type width length x y} {
+    set left  [strip_x $x $length -1]
+    set right [strip_x $x $length 1]
+    set top   [diff_top $type $width $y]
+    set gy    [gate_y $type $width $y]
+    rect metal1 [expr {$left - 0.115}] [expr {$top - 0.22}] [expr {$left + 0.45}] [expr {$gy + 0.115}]
+    rect metal1 [expr {$right - 0.45}] [expr {$top - 0.22}] [expr {$right + 0.115}] [expr {$gy + 0.115}]
+}
+
 # ----------------------------------------------------------------------
-# Follower: 1:5 PMOS mirror D M3 M4 M2 M5 M6 M7 D, NMOS Mf below it
+# Follower: 1:5 PMOS mirror D M3 M4 M2 M5 M6 M7 D in the upper well,
+# NMOS Mf below it
 # ----------------------------------------------------------------------
 
 proc draw_follower {} {
-    global track_x
+    global track_x upper_x well_bottom
     set x 7.5
-    set left  [strip_x $x 6 -1]
-    set right [strip_x $x 6 1]
+    set left  [strip_x $x 3 -1]
+    set right [strip_x $x 3 1]
     set roles {dummy tail tail diode tail tail tail dummy}
+    set row0 [expr {$well_bottom + 3.7}]
     for {set j 0} {$j < 8} {incr j} {
-        set y [expr {91.0 + 2.0 * $j}]
+        set y [expr {$row0 + 2.0 * $j}]
         set gy [gate_y pfet 1 $y]
-        device xmirror$j pfet_01v8 1 6 $x $y
+        device xmirror$j pfet_01v8 1 3 $x $y
         # sources on the vdd line at the right
         rect metal1 [expr {$right - 0.115}] [expr {$y - 0.4}] 12.0 $y
         switch [lindex $roles $j] {
             dummy {
-                rect metal1 [expr {$left - 0.115}] [expr {$y + 0.1}] [expr {$left + 0.445}] [expr {$gy + 0.115}]
-                rect metal1 [expr {$right - 0.445}] [expr {$y + 0.1}] [expr {$right + 0.115}] [expr {$gy + 0.115}]
+                tie_dummy pfet 1 3 $x $y
             }
             tail {
                 rect metal1 3.0 [expr {$y - 0.4}] [expr {$left + 0.115}] $y
             }
             diode {
-                rect metal1 [expr {$left - 0.115}] [expr {$y - 0.4}] 7.7 $y
+                rect metal1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$x + 0.2}] $y
                 set diode_gate $gy
             }
         }
     }
-    set first [expr {91.0 + 2.0}]
-    set last  [expr {91.0 + 12.0}]
+    set first [expr {$row0 + 2.0}]
+    set last  [expr {$row0 + 12.0}]
     vwire metal1 3.2 [expr {$first - 0.2}] [expr {$last - 0.2}] 0.4
-    rect metal1 11.6 90.6 12.0 109.4
-    rect metal1 7.3 [expr {[gate_y pfet 1 $first] - 0.115}] 7.7 [expr {[gate_y pfet 1 $last] + 0.115}]
+    rect metal1 11.6 [expr {$well_bottom + 0.5}] 12.0 [expr {$row0 + 15.0}]
+    rect metal1 [expr {$x - 0.2}] [expr {[gate_y pfet 1 $first] - 0.115}] \
+        [expr {$x + 0.2}] [expr {[gate_y pfet 1 $last] + 0.115}]
 
     # tail from the pair track
-    vwire metal3 $track_x(tail) 82.0 92.8 0.4
-    via2 $track_x(tail) 92.8
-    hwire metal2 $track_x(tail) 3.2 92.8 0.3
-    via1 3.2 92.8
+    set tail_y [expr {$first - 0.2}]
+    vwire metal3 $track_x(tail) 82.0 $tail_y 0.4
+    via2 $track_x(tail) $tail_y
+    hwire metal2 $track_x(tail) 3.2 $tail_y 0.3
+    via1 3.2 $tail_y
 
-    # Mf: drain to the mirror diode, source on in
-    device xfollower nfet_01v8 0.42 10 $x 86.0
+    # Mf: drain to the mirror diode, source on in, gate on out
+    set fy 88.0
+    device xfollower nfet_01v8 0.42 10 $x $fy
     set nleft [strip_x $x 10 -1]
-    via1 $nleft 85.845
-    hwire metal2 $nleft 5.5 85.845 0.3
-    vwire metal2 5.5 85.845 $diode_gate 0.3
+    set drain_y [expr {$fy - 0.155}]
+    via1 $nleft $drain_y
+    hwire metal2 $nleft 5.5 $drain_y 0.3
+    vwire metal2 5.5 $drain_y $diode_gate 0.3
     hwire metal2 5.5 $x $diode_gate 0.3
     via1 $x $diode_gate
+    rect metal1 11.8 [expr {[gate_y nfet 0.42 $fy] - 0.115}] 12.2 89.4
+    via1 12.0 89.2
 }
 
 # ----------------------------------------------------------------------
-# Test switch from inj to in
+# Test switch from inj to in, gate on the select lane
 # ----------------------------------------------------------------------
 
 proc draw_switch {} {
-    global bus_y
-    device xswitch nfet_01v8 0.42 1 10.0 84.5
+    global bus_y upper_x sel_lane
+    set sy 86.4
+    device xswitch nfet_01v8 0.42 1 10.0 $sy 180
+    set strip_y [expr {$sy + 0.155}]
+
     # inj down to its bus
-    via1 9.355 84.345
-    hwire metal2 8.5 9.355 84.345 0.3
-    via2 8.5 84.345
-    vwire metal3 8.5 $bus_y(inj) 84.345 0.4
-    via2 8.5 $bus_y(inj)
-    # in joins the follower source
-    rect metal1 10.53 84.15 12.76 84.55
-    rect metal1 12.445 84.15 12.845 85.7
+    via1 9.355 $strip_y
+    hwire metal2 $upper_x(inj) 9.355 $strip_y 0.3
+    via2 $upper_x(inj) $strip_y
+    vwire metal3 $upper_x(inj) $bus_y(inj) $strip_y 0.4
+    via2 $upper_x(inj) $bus_y(inj)
+
+    # gate down to the select lane
+    rect metal1 9.8 [expr {$sel_lane - 0.2}] 10.2 [expr {[gate_y_down nfet 0.42 $sy] + 0.115}]
+    via1 10.0 $sel_lane
+
+    # in joins the follower source and the in track
+    rect metal1 10.53 86.6 12.76 87.0
+    rect metal1 12.53 86.6 12.76 87.7
+    via12 $upper_x(in) 86.8
 }
 
 # ----------------------------------------------------------------------
-# Op-amp: NMOS pair M1 M2 (gates at the bottom) and tail M5 in one row,
-# PMOS mirror M3 M4 above, MIM C1 over the whole op-amp
+# Op-amp: NMOS row D M1 M2 D with the tail M5 beside it, PMOS load column
+# D M3 M4 D in the upper well, MIM C1 over the upper well
 # ----------------------------------------------------------------------
 
 proc draw_opamp {} {
-    global bus_y
-    device xm1 nfet_01v8 4 4 23.0 87.0 180
-    device xm2 nfet_01v8 4 4 28.0 87.0 180
-    device xm5 nfet_01v8 1 4 33.5 86.0
-    device xm3 pfet_01v8 2 8 21.0 92.0
-    device xm4 pfet_01v8 2 8 30.0 92.0
-    set pair_gate [gate_y_down nfet 4 87.0]
-    set tail_gate [gate_y nfet 1 86.0]
-    set load_gate [gate_y pfet 2 92.0]
+    global bus_y upper_x vpd_lane well_bottom
+    set ay 88.2
+    set names {xdummy_l xm1 xm2 xdummy_r}
+    set xs {16.4 21.6 26.8 32.0}
+    foreach name $names x $xs {
+        device $name nfet_01v8 4 4 $x $ay
+    }
+    set pair_gate [gate_y nfet 4 $ay]
 
-    # mir: M1 and M3 drains, M3 diode, gate join on metal2
-    rect metal1 20.74 88.5 20.97 89.7
-    rect metal1 16.74 89.4 20.97 89.7
-    rect metal1 16.74 89.4 16.97 91.2
-    rect metal1 16.74 92.6 17.3 [expr {$load_gate + 0.115}]
-    via1 24.0 $load_gate
-    via1 27.0 $load_gate
-    hwire metal2 24.0 27.0 $load_gate 0.3
+    # dummies on vss
+    foreach x {16.4 32.0} {
+        tie_dummy nfet 4 4 $x $ay
+        foreach side {-1 1} {
+            set sx [strip_x $x 4 $side]
+            rect metal1 [expr {$sx - 0.115}] 85.3 [expr {$sx + 0.115}] [expr {$ay - 1.5}]
+        }
+    }
 
-    # out: M2 and M4 drains
-    rect metal1 30.03 88.5 30.26 89.7
-    rect metal1 30.03 89.4 34.26 89.7
-    rect metal1 34.03 89.4 34.26 91.2
+    # tail: M1 and M2 sources and the M5 drain
+    set tx 36.9
+    set ty 87.3
+    device xm5 nfet_01v8 1 4 $tx $ty
+    set tail_line 87.15
+    foreach sx [list [strip_x 21.6 4 -1] [strip_x 26.8 4 -1] [strip_x $tx 4 -1]] {
+        via1 $sx $tail_line
+    }
+    hwire metal2 [strip_x 21.6 4 -1] [strip_x $tx 4 -1] $tail_line 0.3
+    set m5_source [strip_x $tx 4 1]
+    rect metal1 [expr {$m5_source - 0.115}] 85.3 [expr {$m5_source + 0.115}] $ty
 
-    # tail: M1 and M2 sources joined, M5 drain on metal2
-    rect metal1 25.03 88.5 25.97 89.3
-    via1 25.5 89.0
-    hwire metal2 25.5 31.355 89.0 0.3
-    vwire metal2 31.355 85.8 89.0 0.3
-    via1 31.355 85.8
+    # M5 gate to nbias
+    set tail_gate [gate_y nfet 1 $ty]
+    via1 37.5 $tail_gate
+    hwire metal2 $upper_x(nbias) 37.5 $tail_gate 0.3
+    via2 $upper_x(nbias) $tail_gate
 
-    # M5 source down to the substrate tap
-    rect metal1 35.53 83.0 35.76 85.6
+    # M1 drain (mir) and M2 drain (out) up on metal3
+    via12 $upper_x(mir) 88.2
+    via12 $upper_x(out) 89.2
 
-    # vdd: M3 and M4 sources up to the top rail
-    rect metal1 25.03 91.0 25.97 92.82
-    rect metal1 25.3 92.0 25.7 109.4
+    # vpd on the M1 gate
+    via1 $upper_x(vpd) [expr {$pair_gate + 0.13}]
+    via2 $upper_x(vpd) [expr {$pair_gate + 0.13}]
+    vwire metal3 $upper_x(vpd) $vpd_lane [expr {$pair_gate + 0.13}] 0.4
+    via2 $upper_x(vpd) $vpd_lane
 
-    # vpd and nbias down to their buses
-    via12 23.0 $pair_gate
-    vwire metal3 23.0 $bus_y(vpd) $pair_gate 0.4
-    via2 23.0 $bus_y(vpd)
-    via12 33.5 $tail_gate
-    vwire metal3 33.5 $bus_y(nbias) $tail_gate 0.4
-    via2 33.5 $bus_y(nbias)
+    # sense line past the M2 gate to the assist
+    rect metal1 26.6 [expr {$pair_gate - 0.115}] 27.0 91.2
+    via1 26.8 91.0
+    via2 $upper_x(sense) 91.0
+    hwire metal2 $upper_x(sense) 32.4 91.0 0.3
 
-    # sense to the M2 gate
-    via2 12.9 84.0
-    hwire metal2 12.9 28.0 84.0 0.3
-    vwire metal2 28.0 84.0 $pair_gate 0.3
-    via1 28.0 $pair_gate
+    # out to the follower gate and on to the assist well
+    hwire metal2 12.0 $upper_x(gate) 89.2 0.3
+    via2 $upper_x(gate) 89.2
 
-    # out to the MIM top plate and the follower gate
-    via1 34.145 90.3
-    hwire metal2 14.0 34.145 90.3 0.3
-    vwire metal2 14.0 86.33 90.3 0.3
-    hwire metal2 12.0 14.0 86.33 0.3
-    via1 12.0 86.33
+    # loads: sources on the vdd line at the left, M3 a diode
+    set lx 20.0
+    set rows {dummy m3 m4 dummy}
+    set load_left  [strip_x $lx 8 -1]
+    set load_right [strip_x $lx 8 1]
+    for {set k 0} {$k < 4} {incr k} {
+        set y [expr {$well_bottom + 3.1 + 3.4 * $k}]
+        set role [lindex $rows $k]
+        set name [expr {$role eq "dummy" ? "xload_dummy$k" : "x$role"}]
+        device $name pfet_01v8 2 8 $lx $y
+        rect metal1 14.7 [expr {$y - 0.4}] [expr {$load_left + 0.115}] $y
+        set gy($role) [gate_y pfet 2 $y]
+        set row_y($role) $y
+        if {$role eq "dummy"} {
+            tie_dummy pfet 2 8 $lx $y
+        }
+    }
+    vwire metal1 14.9 [expr {$well_bottom + 0.5}] [expr {$well_bottom + 3.1 + 3.4 * 3}] 0.4
+
+    # M3 drain to its gate, mir from the NMOS row
+    set m3_top [diff_top pfet 2 $row_y(m3)]
+    rect metal1 [expr {$load_right - 0.5}] [expr {$m3_top - 0.22}] [expr {$load_right + 0.115}] [expr {$gy(m3) + 0.115}]
+    via2 $upper_x(mir) 102.1
+    vwire metal3 $upper_x(mir) 88.2 102.1 0.4
+    vwire metal2 $upper_x(mir) 102.1 $gy(m3) 0.3
+    via1 $upper_x(mir) $gy(m3)
+    rect metal1 [expr {$lx - 0.2}] [expr {$gy(m3) - 0.115}] [expr {$lx + 0.2}] [expr {$gy(m4) + 0.115}]
+
+    # out to the M4 drain and the MIM top plate
+    set out_y [expr {$row_y(m4) - 0.4}]
+    vwire metal3 $upper_x(out) 89.2 102.1 0.4
+    via2 $upper_x(out) 102.1
+    vwire metal2 $upper_x(out) 102.1 $out_y 0.3
+    hwire metal2 $upper_x(strap) $upper_x(out) $out_y 0.3
+    via1 $load_right $out_y
 
     # C1: top plate (metal4) to out on the left, bottom plate (metal3) to
     # vss; both straps follow the plate size, so that another size still
     # connects
     set cap_size 22
-    set cap_x 27.4
-    set cap_y 99.3
+    set cap_x 26.2
+    set cap_y 114.7
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_size l $cap_size]
     place $cap xc1 $cap_x $cap_y
-    rect metal4 13.75 [expr {$cap_y - 0.25}] $cap_x [expr {$cap_y + 0.25}]
-    via3 14.0 $cap_y
-    via2 14.0 $cap_y
-    vwire metal2 14.0 90.3 $cap_y 0.3
-    set plate_right [expr {$cap_x + $cap_size / 2.0 + 0.93}]
+    rect metal4 [expr {$upper_x(strap) - 0.25}] [expr {$cap_y - 0.25}] $cap_x [expr {$cap_y + 0.25}]
+    via3 $upper_x(strap) $cap_y
+    via2 $upper_x(strap) $cap_y
+    vwire metal2 $upper_x(strap) $out_y $cap_y 0.3
+    set plate_left [expr {$cap_x - $cap_size / 2.0 - 0.93}]
     set plate_bottom [expr {$cap_y - $cap_size / 2.0 - 0.2}]
-    rect metal3 [expr {$plate_right - 1.5}] $bus_y(vss) $plate_right [expr {$plate_bottom + 1.0}]
-    via2 [expr {$plate_right - 0.75}] $bus_y(vss)
+    rect metal3 $plate_left $bus_y(vss) [expr {$plate_left + 1.0}] [expr {$plate_bottom + 1.0}]
+    via2 [expr {$plate_left + 0.5}] $bus_y(vss)
+}
+
+# ----------------------------------------------------------------------
+# Slew assist: NMOS units of W=1 L=4 in rows of four fingers, M1 M2
+# beside them, PMOS column D M20 M19 M21 D above, M22 in its own well
+# ----------------------------------------------------------------------
+
+proc draw_assist {} {
+    global bus_y upper_x well_bottom
+    set ux 21.5
+    set fingers 4
+    set finger_pitch 4.29
+    set rows {common common common ref}
+
+    # unit rows: sources down to a vss rail, drains on a metal2 line,
+    # gates on a bar up to the nbias track
+    for {set r 0} {$r < 4} {incr r} {
+        set y [expr {93.0 + 2.7 * $r}]
+        device xunits$r nfet_01v8 1 4 $ux $y 0 $fingers
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set sx [expr {$ux + ($k - $fingers / 2.0) * $finger_pitch}]
+            if {$k % 2 == 0} {
+                rect metal1 [expr {$sx - 0.115}] [expr {$y - 1.45}] [expr {$sx + 0.115}] [expr {$y - 0.5}]
+            } else {
+                via1 $sx [expr {$y - 0.15}]
+                lappend drains($r) $sx
+            }
+        }
+        rect metal1 [expr {$ux - 8.695}] [expr {$y - 1.45}] 31.3 [expr {$y - 1.05}]
+        rect metal1 [expr {$ux - 8.415}] [expr {$y + 0.505}] [expr {$upper_x(nbias) + 0.2}] [expr {$y + 0.85}]
+        via12 $upper_x(nbias) [expr {$y + 0.68}]
+        set row_y($r) $y
+    }
+    vwire metal3 $upper_x(nbias) $bus_y(nbias) [expr {$row_y(3) + 0.68}] 0.4
+    via2 $upper_x(nbias) $bus_y(nbias)
+    # rails to vss through the right-hand dummy's gate
+    rect metal1 31.05 90.3 31.3 [expr {$row_y(3) - 1.05}]
+
+    # common: three rows joined at the right, on to the M1 and M2 sources
+    set m1x 32.4
+    set m2x 34.3
+    for {set r 0} {$r < 3} {incr r} {
+        set line [expr {$row_y($r) - 0.15}]
+        set end [expr {$r == 1 ? [strip_x $m2x 1 -1] : 28.4}]
+        hwire metal2 [lindex $drains($r) 0] $end $line 0.3
+    }
+    vwire metal2 28.4 [expr {$row_y(0) - 0.15}] [expr {$row_y(2) - 0.15}] 0.3
+    set common_line [expr {$row_y(1) - 0.15}]
+
+    # ref: the top row up to the PMOS diode
+    set ref_line [expr {$row_y(3) - 0.15}]
+    hwire metal2 [lindex $drains(3) 0] 31.5 $ref_line 0.3
+
+    # M1 (sense) and M2 (vpd) side by side, sources on the left
+    set ay 97.0
+    device xassist1 nfet_01v8 4 1 $m1x $ay
+    device xassist2 nfet_01v8 4 1 $m2x $ay
+    set agate [gate_y nfet 4 $ay]
+    via1 [strip_x $m1x 1 -1] $common_line
+    via1 [strip_x $m2x 1 -1] $common_line
+
+    # M1 gate down to the sense line
+    rect metal1 [expr {$m1x - 0.15}] 90.8 [expr {$m1x + 0.15}] $agate
+    via1 $m1x 91.0
+
+    # M2 gate down and across to the vpd track
+    via1 $m2x $agate
+    vwire metal2 $m2x 93.5 $agate 0.3
+    hwire metal2 $m2x $upper_x(shield) 93.5 0.3
+    via2 $upper_x(shield) 93.5
+
+    # M2 drain up to the vdd tap of the upper well
+    set m2_drain [strip_x $m2x 1 1]
+    rect metal1 [expr {$m2_drain - 0.115}] 98.3 35.4 [diff_top nfet 4 $ay]
+    rect metal1 35.1 98.3 35.4 [expr {$well_bottom + 1.0}]
+
+    # M22 in a well of its own on the gate net
+    set px 37.3
+    set py 99.6
+    device xclamp pfet_01v8 0.42 0.15 $px $py
+    rect nwell 36.2 98.2 39.7 101.9
+    ntap 36.6 100.9 39.3 101.5
+    # source to the well tap
+    rect metal1 37.405 99.21 38.1 99.63
+    rect metal1 37.8 99.21 38.1 101.5
+    # drain to the clamp track
+    rect metal1 36.5 98.8 37.195 99.63
+    rect metal1 36.5 98.8 37.195 99.4
+    via1 36.7 99.0
+    hwire metal2 $upper_x(clamp) 36.7 99.0 0.3
+    via2 $upper_x(clamp) 99.0
+    vwire metal3 $upper_x(clamp) $bus_y(clamp) 99.0 0.4
+    via2 $upper_x(clamp) $bus_y(clamp)
+    # gate (trip) contact raised clear of the strips
+    rect metal1 37.155 99.835 37.445 100.6
+    via1 $px 100.4
+    # well on out
+    vwire metal3 $upper_x(gate) 89.2 101.2 0.4
+    via2 $upper_x(gate) 101.2
+    via1 $upper_x(gate) 101.2
+
+    # trip: M1 drain, M22 gate, M20 and M21 drains; short on metal2
+    set trip_x 39.3
+    via1 [strip_x $m1x 1 1] 98.5
+    vwire metal2 [strip_x $m1x 1 1] 98.5 100.4 0.3
+    hwire metal2 [strip_x $m1x 1 1] $trip_x 100.4 0.3
+
+    # PMOS column: sources on a vdd line at the left, M19 a diode
+    set cx 37.5
+    set roles {dummy m20 m19 m21 dummy}
+    set left  [strip_x $cx 1 -1]
+    set right [strip_x $cx 1 1]
+    set row0 [expr {$well_bottom + 2.0}]
+    for {set j 0} {$j < 5} {incr j} {
+        set y [expr {$row0 + 2.0 * $j}]
+        set role [lindex $roles $j]
+        set name [expr {$role eq "dummy" ? "xref_dummy$j" : "x$role"}]
+        device $name pfet_01v8 1 1 $cx $y
+        rect metal1 35.7 [expr {$y - 0.4}] [expr {$left + 0.115}] $y
+        switch $role {
+            dummy { tie_dummy pfet 1 1 $cx $y }
+            m19   { rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.4}] [expr {$right + 0.115}] $y }
+            default { rect metal1 [expr {$right - 0.115}] [expr {$y - 0.4}] [expr {$trip_x + 0.2}] $y }
+        }
+        set py_($role) $y
+    }
+    vwire metal1 35.9 [expr {$well_bottom + 0.5}] [expr {$row0 + 8.0}] 0.4
+    rect metal1 [expr {$cx - 0.2}] [expr {[gate_y pfet 1 $py_(m20)] - 0.115}] \
+        [expr {$cx + 0.2}] [expr {[gate_y pfet 1 $py_(m21)] + 0.115}]
+    rect metal1 [expr {$trip_x - 0.2}] [expr {$py_(m20) - 0.4}] [expr {$trip_x + 0.2}] $py_(m21)
+    vwire metal2 $trip_x 100.4 [expr {$py_(m20) - 0.2}] 0.3
+    via1 $trip_x [expr {$py_(m20) - 0.2}]
+
+    # ref up from the unit row to the diode gate
+    set ref_gate [gate_y pfet 1 $py_(m19)]
+    vwire metal2 31.5 $ref_line $ref_gate 0.3
+    hwire metal2 31.5 $cx $ref_gate 0.3
+    via1 $cx $ref_gate
 }
 
 # ----------------------------------------------------------------------
 # Input cell
 # ----------------------------------------------------------------------
 
-set cell_height 111.0
-
 proc draw_cell {} {
-    global bus_y track_x pitch cell_height
+    global bus_y track_x upper_x pitch cell_height well_bottom sel_lane vpd_lane
     draw_buses
     draw_pair
     draw_follower
     draw_switch
     draw_opamp
+    draw_assist
 
-    # substrate taps: bottom rail, and under the vss bus for the NMOS row
+    # substrate taps: bottom rail, and under the lanes for the NMOS rows;
+    # the tap leaves a gap for the switch gate
     ptap 0.3 0.2 [expr {$pitch - 0.3}] 0.8
     rect metal1 0 0 $pitch 1.0
     vwire metal3 $track_x(vss) 0.5 $bus_y(vss) 0.4
     via12 $track_x(vss) 0.5
+    via2 $track_x(vss) $bus_y(shield)
     via2 $track_x(vss) $bus_y(vss)
-    ptap 1.5 82.5 38.5 83.1
-    rect metal1 1.5 81.0 38.5 83.1
+    foreach {x1 x2} {1.5 9.5 10.5 39.3} {
+        ptap $x1 84.9 $x2 85.5
+        rect metal1 $x1 83.0 $x2 85.5
+    }
     for {set x 2.0} {$x < 38.2} {set x [expr {$x + 1.0}]} {
+        if {abs($x - 10.0) < 1.0} { continue }
         pad via1 $x $bus_y(vss) 0.26
     }
 
-    # top n-well with its taps and vdd rail, strapped to the vdd bus
-    rect nwell 0 89.8 $pitch $cell_height
-    ntap 16.5 94.0 34.5 94.6
-    ntap 12.6 90.2 13.2 109.4
-    ntap 0.5 109.4 [expr {$pitch - 0.5}] 110.0
-    rect metal1 0 109.2 $pitch 110.6
-    vwire metal3 0.6 $bus_y(vdd) 109.9 0.8
-    via2 0.6 $bus_y(vdd)
-    via12 0.6 109.9
+    # select and vpd lanes
+    hwire metal2 10.0 $upper_x(sel) $sel_lane 0.3
+    via2 $upper_x(sel) $sel_lane
+    hwire metal2 1.5 $upper_x(shield) $vpd_lane 0.3
+    via2 $upper_x(shield) $vpd_lane
+    via2 $upper_x(shield) $bus_y(vpd)
 
-    # per-cell pins at the top edge
-    foreach {name x low} {sel 10.0 84.83 in 11.5 84.35 sense 12.9 84.0} {
-        vwire metal3 $x $low [expr {$cell_height - 0.2}] 0.4
-    }
-    via12 10.0 84.83
-    via12 11.5 84.35
+    # upper n-well with its taps and vdd rail, strapped to the vdd bus
+    rect nwell 0 $well_bottom $pitch $cell_height
+    ntap 0.5 [expr {$well_bottom + 0.4}] [expr {$pitch - 0.5}] [expr {$well_bottom + 1.0}]
+    ntap_li 12.6 [expr {$well_bottom + 0.4}] 13.2 [expr {$cell_height - 1.0}]
+    ntap 0.5 [expr {$cell_height - 1.6}] [expr {$pitch - 0.5}] [expr {$cell_height - 1.0}]
+    rect metal1 0 [expr {$cell_height - 1.8}] $pitch [expr {$cell_height - 0.4}]
+    rect metal1 11.6 [expr {$well_bottom + 0.5}] 12.0 [expr {$cell_height - 1.0}]
+    vwire metal3 $upper_x(vdd) $bus_y(vdd) [expr {$cell_height - 1.1}] 0.8
+    via2 $upper_x(vdd) $bus_y(vdd)
+    via12 $upper_x(vdd) [expr {$cell_height - 1.1}]
+
+    # per-cell pins at the top edge, the select behind the vpd track
+    vwire metal3 $upper_x(in) 86.8 [expr {$cell_height - 0.2}] 0.4
+    vwire metal3 $upper_x(sense) 91.0 [expr {$cell_height - 0.2}] 0.4
+    vwire metal3 $upper_x(shield) $bus_y(vpd) [expr {$cell_height - 0.2}] 0.4
+    vwire metal3 $upper_x(sel) $sel_lane [expr {$cell_height - 0.2}] 0.4
 }
 
 # ----------------------------------------------------------------------
@@ -622,7 +849,8 @@ proc alcent_divider_strip {pitch tapx} {
 }
 
 # ----------------------------------------------------------------------
-# Array: seven cells in a row over the divider strip
+# Array: seven cells in a row over the divider strip, a dummy strip at
+# each end
 # ----------------------------------------------------------------------
 
 proc top_label {name layer x1 y1 x2 y2} {
@@ -632,8 +860,50 @@ proc top_label {name layer x1 y1 x2 y2} {
     port make
 }
 
+# End strip of width 14 um: both wells carried on, with a column of
+# shorted lower-pair fingers, joined on metal1 to the taps of the end cell
+proc draw_end_strip {x0 side} {
+    global well_bottom cell_height
+    set width 14.0
+    set x1 [expr {$x0 + $width}]
+    set cx [expr {$x0 + $width / 2.0}]
+    # taps stay inside the strip, because tap layers may not overlap
+    # those of a subcell; metal1 alone reaches into the end cell
+    if {$side eq "left"} {
+        set tap_x1 [expr {$x0 + 0.4}]
+        set inner_x1 $tap_x1
+        set inner_x2 [expr {$x1 - 0.3}]
+        set metal_x1 $tap_x1
+        set metal_x2 0.6
+    } else {
+        set tap_x1 [expr {$x1 - 1.0}]
+        set inner_x1 [expr {$x0 + 0.3}]
+        set inner_x2 [expr {$x1 - 0.4}]
+        set metal_x1 [expr {$x0 - 1.0}]
+        set metal_x2 $inner_x2
+    }
+    set tap_x2 [expr {$tap_x1 + 0.6}]
+
+    rect nwell $x0 2.0 $x1 72.8
+    rect nwell $x0 $well_bottom $x1 $cell_height
+    ntap $tap_x1 2.5 $tap_x2 71.1
+    foreach y1 [list 70.5 [expr {$well_bottom + 0.4}]] {
+        set y2 [expr {$y1 + 0.6}]
+        ntap $inner_x1 $y1 $inner_x2 $y2
+        rect metal1 $metal_x1 $y1 $metal_x2 $y2
+    }
+
+    set outer [strip_x $cx 10 [expr {$side eq "left" ? -1 : 1}]]
+    for {set k 0} {$k < 6} {incr k} {
+        set y [expr {8.0 + 11.2 * $k}]
+        device xend_${side}$k pfet_01v8 10 10 $cx $y
+        tie_dummy pfet 10 10 $cx $y
+        rect metal1 [expr {min($outer, $tap_x1)}] [expr {$y - 0.4}] [expr {max($outer, $tap_x2)}] $y
+    }
+}
+
 proc draw_array {} {
-    global pitch tapx buses cell_height
+    global pitch tapx buses cell_height upper_x
 
     load alcent_cell
     draw_cell
@@ -645,17 +915,20 @@ proc draw_array {} {
         place alcent_cell x$k [expr {($k - 1) * $pitch}] 0
     }
     place alcent_divider xdiv 0 0
+    draw_end_strip -14.0 left
+    draw_end_strip [expr {7 * $pitch}] right
 
     # ports, each on a piece of metal of the top cell
     for {set k 1} {$k <= 7} {incr k} {
         set x0 [expr {($k - 1) * $pitch}]
-        foreach {name x} {sel 10.0 in 11.5 sense 12.9} {
-            set x [expr {$x0 + $x}]
+        foreach name {sel in sense} {
+            set x [expr {$x0 + $upper_x($name)}]
             top_label $name$k metal3 [expr {$x - 0.2}] [expr {$cell_height - 0.6}] \
                 [expr {$x + 0.2}] $cell_height
         }
     }
     foreach {name centre width} $buses {
+        if {$name eq "shield"} { continue }
         set half [expr {$width / 2.0}]
         top_label $name metal2 0.2 [expr {$centre - $half}] 1.2 [expr {$centre + $half}]
     }
