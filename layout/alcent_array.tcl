@@ -506,8 +506,11 @@ proc draw_assist {} {
     }
     vwire metal3 $upper_x(nbias) $bus_y(nbias) [expr {$row_y(3) + 0.68}] 0.4
     via2 $upper_x(nbias) $bus_y(nbias)
-    # rails to vss through the right-hand dummy's gate
-    rect metal1 31.05 90.3 31.3 [expr {$row_y(3) - 1.05}]
+    # rails to vss through the right-hand dummy's gate, and up to a
+    # substrate tap under the upper well, which keeps every NMOS of the
+    # assist within the latch-up distance of a tap
+    rect metal1 31.05 90.3 31.3 102.85
+    ptap 1.5 102.25 34.8 102.85
 
     # common: three rows joined at the right, on to the M1 and M2 sources
     set m1x 32.4
