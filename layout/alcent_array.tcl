@@ -555,7 +555,7 @@ proc draw_assist {} {
     set py 99.6
     device xclamp pfet_01v8 0.42 0.15 $px $py
     rect nwell 36.2 98.2 39.7 101.9
-    ntap 36.6 100.9 39.3 101.5
+    ntap 36.6 100.9 38.5 101.5
     # source to the well tap
     rect metal1 37.405 99.21 38.1 99.63
     rect metal1 37.8 99.21 38.1 101.5
@@ -576,13 +576,15 @@ proc draw_assist {} {
     via1 $upper_x(gate) 101.2
 
     # trip: M1 drain, M22 gate, M20 and M21 drains; short on metal2
-    set trip_x 39.3
+    set trip_x 35.9
     via1 [strip_x $m1x 1 1] 98.5
     vwire metal2 [strip_x $m1x 1 1] 98.5 100.4 0.3
-    hwire metal2 [strip_x $m1x 1 1] $trip_x 100.4 0.3
+    hwire metal2 [strip_x $m1x 1 1] $px 100.4 0.3
 
-    # PMOS column: sources on a vdd line at the left, M19 a diode
+    # PMOS column: drains on the trip line at the left, sources on a vdd
+    # line under the select track, which it shields from trip
     set cx 37.5
+    set vdd_x 39.3
     set roles {dummy m20 m19 m21 dummy}
     set left  [strip_x $cx 1 -1]
     set right [strip_x $cx 1 1]
@@ -592,15 +594,15 @@ proc draw_assist {} {
         set role [lindex $roles $j]
         set name [expr {$role eq "dummy" ? "xref_dummy$j" : "x$role"}]
         device $name pfet_01v8 1 1 $cx $y
-        rect metal1 35.7 [expr {$y - 0.4}] [expr {$left + 0.115}] $y
+        rect metal1 [expr {$right - 0.115}] [expr {$y - 0.4}] [expr {$vdd_x + 0.2}] $y
         switch $role {
             dummy { tie_dummy pfet 1 1 $cx $y }
-            m19   { rect metal1 [expr {$cx - 0.2}] [expr {$y - 0.4}] [expr {$right + 0.115}] $y }
-            default { rect metal1 [expr {$right - 0.115}] [expr {$y - 0.4}] [expr {$trip_x + 0.2}] $y }
+            m19   { rect metal1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$cx + 0.2}] $y }
+            default { rect metal1 [expr {$trip_x - 0.2}] [expr {$y - 0.4}] [expr {$left + 0.115}] $y }
         }
         set py_($role) $y
     }
-    vwire metal1 35.9 [expr {$well_bottom + 0.5}] [expr {$row0 + 8.0}] 0.4
+    vwire metal1 $vdd_x [expr {$well_bottom + 0.5}] [expr {$row0 + 8.0}] 0.4
     rect metal1 [expr {$cx - 0.2}] [expr {[gate_y pfet 1 $py_(m20)] - 0.115}] \
         [expr {$cx + 0.2}] [expr {[gate_y pfet 1 $py_(m21)] + 0.115}]
     rect metal1 [expr {$trip_x - 0.2}] [expr {$py_(m20) - 0.4}] [expr {$trip_x + 0.2}] $py_(m21)
