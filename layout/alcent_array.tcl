@@ -317,16 +317,16 @@ proc draw_follower {} {
     via1 3.2 $tail_y
 
     # Mf: drain to the mirror diode, source on in, gate on out
-    set fy 88.0
-    device xfollower nfet_01v8 0.42 10 $x $fy
+    set follower_y 88.0
+    device xfollower nfet_01v8 0.42 10 $x $follower_y
     set nleft [strip_x $x 10 -1]
-    set drain_y [expr {$fy - 0.155}]
+    set drain_y [expr {$follower_y - 0.155}]
     via1 $nleft $drain_y
     hwire metal2 $nleft 5.5 $drain_y 0.3
     vwire metal2 5.5 $drain_y $diode_gate 0.3
     hwire metal2 5.5 $x $diode_gate 0.3
     via1 $x $diode_gate
-    rect metal1 11.8 [expr {[gate_y nfet 0.42 $fy] - 0.115}] 12.2 89.4
+    rect metal1 11.8 [expr {[gate_y nfet 0.42 $follower_y] - 0.115}] 12.2 89.4
     via1 12.0 89.2
 }
 
@@ -336,9 +336,9 @@ proc draw_follower {} {
 
 proc draw_switch {} {
     global bus_y upper_x sel_lane
-    set sy 86.4
-    device xswitch nfet_01v8 0.42 1 10.0 $sy 180
-    set strip_y [expr {$sy + 0.155}]
+    set switch_y 86.4
+    device xswitch nfet_01v8 0.42 1 10.0 $switch_y 180
+    set strip_y [expr {$switch_y + 0.155}]
 
     # inj down to its bus
     via1 9.355 $strip_y
@@ -348,7 +348,7 @@ proc draw_switch {} {
     via2 $upper_x(inj) $bus_y(inj)
 
     # gate down to the select lane
-    rect metal1 9.8 [expr {$sel_lane - 0.2}] 10.2 [expr {[gate_y_down nfet 0.42 $sy] + 0.115}]
+    rect metal1 9.8 [expr {$sel_lane - 0.2}] 10.2 [expr {[gate_y_down nfet 0.42 $switch_y] + 0.115}]
     via1 10.0 $sel_lane
 
     # in joins the follower source and the in track
@@ -364,37 +364,37 @@ proc draw_switch {} {
 
 proc draw_opamp {} {
     global bus_y upper_x vpd_lane well_bottom
-    set ay 88.2
+    set nmos_y 88.2
     set names {xdummy_l xm1 xm2 xdummy_r}
     set xs {16.4 21.6 26.8 32.0}
     foreach name $names x $xs {
-        device $name nfet_01v8 4 4 $x $ay
+        device $name nfet_01v8 4 4 $x $nmos_y
     }
-    set pair_gate [gate_y nfet 4 $ay]
+    set pair_gate [gate_y nfet 4 $nmos_y]
 
     # dummies on vss
     foreach x {16.4 32.0} {
-        tie_dummy nfet 4 4 $x $ay
+        tie_dummy nfet 4 4 $x $nmos_y
         foreach side {-1 1} {
             set sx [strip_x $x 4 $side]
-            rect metal1 [expr {$sx - 0.115}] 85.3 [expr {$sx + 0.115}] [expr {$ay - 1.5}]
+            rect metal1 [expr {$sx - 0.115}] 85.3 [expr {$sx + 0.115}] [expr {$nmos_y - 1.5}]
         }
     }
 
     # tail: M1 and M2 sources and the M5 drain
-    set tx 36.9
-    set ty 87.3
-    device xm5 nfet_01v8 1 4 $tx $ty
+    set tail_x 36.9
+    set tail_y 87.3
+    device xm5 nfet_01v8 1 4 $tail_x $tail_y
     set tail_line 87.15
-    foreach sx [list [strip_x 21.6 4 -1] [strip_x 26.8 4 -1] [strip_x $tx 4 -1]] {
+    foreach sx [list [strip_x 21.6 4 -1] [strip_x 26.8 4 -1] [strip_x $tail_x 4 -1]] {
         via1 $sx $tail_line
     }
-    hwire metal2 [strip_x 21.6 4 -1] [strip_x $tx 4 -1] $tail_line 0.3
-    set m5_source [strip_x $tx 4 1]
-    rect metal1 [expr {$m5_source - 0.115}] 85.3 [expr {$m5_source + 0.115}] $ty
+    hwire metal2 [strip_x 21.6 4 -1] [strip_x $tail_x 4 -1] $tail_line 0.3
+    set m5_source [strip_x $tail_x 4 1]
+    rect metal1 [expr {$m5_source - 0.115}] 85.3 [expr {$m5_source + 0.115}] $tail_y
 
     # M5 gate to nbias
-    set tail_gate [gate_y nfet 1 $ty]
+    set tail_gate [gate_y nfet 1 $tail_y]
     via1 37.5 $tail_gate
     hwire metal2 $upper_x(nbias) 37.5 $tail_gate 0.3
     via2 $upper_x(nbias) $tail_gate
@@ -420,20 +420,20 @@ proc draw_opamp {} {
     via2 $upper_x(gate) 89.2
 
     # loads: sources on the vdd line at the left, M3 a diode
-    set lx 20.0
+    set load_x 20.0
     set rows {dummy m3 m4 dummy}
-    set load_left  [strip_x $lx 8 -1]
-    set load_right [strip_x $lx 8 1]
+    set load_left  [strip_x $load_x 8 -1]
+    set load_right [strip_x $load_x 8 1]
     for {set k 0} {$k < 4} {incr k} {
         set y [expr {$well_bottom + 3.1 + 3.4 * $k}]
         set role [lindex $rows $k]
         set name [expr {$role eq "dummy" ? "xload_dummy$k" : "x$role"}]
-        device $name pfet_01v8 2 8 $lx $y
+        device $name pfet_01v8 2 8 $load_x $y
         rect metal1 14.7 [expr {$y - 0.4}] [expr {$load_left + 0.115}] $y
         set gy($role) [gate_y pfet 2 $y]
         set row_y($role) $y
         if {$role eq "dummy"} {
-            tie_dummy pfet 2 8 $lx $y
+            tie_dummy pfet 2 8 $load_x $y
         }
     }
     vwire metal1 14.9 [expr {$well_bottom + 0.5}] [expr {$well_bottom + 3.1 + 3.4 * 3}] 0.4
@@ -445,7 +445,7 @@ proc draw_opamp {} {
     vwire metal3 $upper_x(mir) 88.2 102.1 0.4
     vwire metal2 $upper_x(mir) 102.1 $gy(m3) 0.3
     via1 $upper_x(mir) $gy(m3)
-    rect metal1 [expr {$lx - 0.2}] [expr {$gy(m3) - 0.115}] [expr {$lx + 0.2}] [expr {$gy(m4) + 0.115}]
+    rect metal1 [expr {$load_x - 0.2}] [expr {$gy(m3) - 0.115}] [expr {$load_x + 0.2}] [expr {$gy(m4) + 0.115}]
 
     # out to the M4 drain and the MIM top plate
     set out_y [expr {$row_y(m4) - 0.4}]
@@ -480,7 +480,7 @@ proc draw_opamp {} {
 
 proc draw_assist {} {
     global bus_y upper_x well_bottom
-    set ux 21.5
+    set unit_x 21.5
     set fingers 4
     set finger_pitch 4.29
     set rows {common common common ref}
@@ -489,9 +489,9 @@ proc draw_assist {} {
     # gates on a bar up to the nbias track
     for {set r 0} {$r < 4} {incr r} {
         set y [expr {93.0 + 2.7 * $r}]
-        device xunits$r nfet_01v8 1 4 $ux $y 0 $fingers
+        device xunits$r nfet_01v8 1 4 $unit_x $y 0 $fingers
         for {set k 0} {$k <= $fingers} {incr k} {
-            set sx [expr {$ux + ($k - $fingers / 2.0) * $finger_pitch}]
+            set sx [expr {$unit_x + ($k - $fingers / 2.0) * $finger_pitch}]
             if {$k % 2 == 0} {
                 rect metal1 [expr {$sx - 0.115}] [expr {$y - 1.45}] [expr {$sx + 0.115}] [expr {$y - 0.5}]
             } else {
@@ -499,8 +499,8 @@ proc draw_assist {} {
                 lappend drains($r) $sx
             }
         }
-        rect metal1 [expr {$ux - 8.695}] [expr {$y - 1.45}] 31.3 [expr {$y - 1.05}]
-        rect metal1 [expr {$ux - 8.415}] [expr {$y + 0.505}] [expr {$upper_x(nbias) + 0.2}] [expr {$y + 0.85}]
+        rect metal1 [expr {$unit_x - 8.695}] [expr {$y - 1.45}] 31.3 [expr {$y - 1.05}]
+        rect metal1 [expr {$unit_x - 8.415}] [expr {$y + 0.505}] [expr {$upper_x(nbias) + 0.2}] [expr {$y + 0.85}]
         via12 $upper_x(nbias) [expr {$y + 0.68}]
         set row_y($r) $y
     }
@@ -513,11 +513,11 @@ proc draw_assist {} {
     ptap 1.5 102.25 34.8 102.85
 
     # common: three rows joined at the right, on to the M1 and M2 sources
-    set m1x 32.4
-    set m2x 34.3
+    set assist1_x 32.4
+    set assist2_x 34.3
     for {set r 0} {$r < 3} {incr r} {
         set line [expr {$row_y($r) - 0.15}]
-        set end [expr {$r == 1 ? [strip_x $m2x 1 -1] : 28.4}]
+        set end [expr {$r == 1 ? [strip_x $assist2_x 1 -1] : 28.4}]
         hwire metal2 [lindex $drains($r) 0] $end $line 0.3
     }
     vwire metal2 28.4 [expr {$row_y(0) - 0.15}] [expr {$row_y(2) - 0.15}] 0.3
@@ -528,32 +528,32 @@ proc draw_assist {} {
     hwire metal2 [lindex $drains(3) 0] 31.5 $ref_line 0.3
 
     # M1 (sense) and M2 (vpd) side by side, sources on the left
-    set ay 97.0
-    device xassist1 nfet_01v8 4 1 $m1x $ay
-    device xassist2 nfet_01v8 4 1 $m2x $ay
-    set agate [gate_y nfet 4 $ay]
-    via1 [strip_x $m1x 1 -1] $common_line
-    via1 [strip_x $m2x 1 -1] $common_line
+    set assist_y 97.0
+    device xassist1 nfet_01v8 4 1 $assist1_x $assist_y
+    device xassist2 nfet_01v8 4 1 $assist2_x $assist_y
+    set assist_gate [gate_y nfet 4 $assist_y]
+    via1 [strip_x $assist1_x 1 -1] $common_line
+    via1 [strip_x $assist2_x 1 -1] $common_line
 
     # M1 gate down to the sense line
-    rect metal1 [expr {$m1x - 0.15}] 90.8 [expr {$m1x + 0.15}] $agate
-    via1 $m1x 91.0
+    rect metal1 [expr {$assist1_x - 0.15}] 90.8 [expr {$assist1_x + 0.15}] $assist_gate
+    via1 $assist1_x 91.0
 
     # M2 gate down and across to the vpd track
-    via1 $m2x $agate
-    vwire metal2 $m2x 93.5 $agate 0.3
-    hwire metal2 $m2x $upper_x(shield) 93.5 0.3
+    via1 $assist2_x $assist_gate
+    vwire metal2 $assist2_x 93.5 $assist_gate 0.3
+    hwire metal2 $assist2_x $upper_x(shield) 93.5 0.3
     via2 $upper_x(shield) 93.5
 
     # M2 drain up to the vdd tap of the upper well
-    set m2_drain [strip_x $m2x 1 1]
-    rect metal1 [expr {$m2_drain - 0.115}] 98.3 35.4 [diff_top nfet 4 $ay]
+    set m2_drain [strip_x $assist2_x 1 1]
+    rect metal1 [expr {$m2_drain - 0.115}] 98.3 35.4 [diff_top nfet 4 $assist_y]
     rect metal1 35.1 98.3 35.4 [expr {$well_bottom + 1.0}]
 
     # M22 in a well of its own on the gate net
-    set px 37.3
-    set py 99.6
-    device xclamp pfet_01v8 0.42 0.15 $px $py
+    set clamp_x 37.3
+    set clamp_y 99.6
+    device xclamp pfet_01v8 0.42 0.15 $clamp_x $clamp_y
     rect nwell 36.2 98.2 39.7 101.9
     ntap 36.6 100.9 38.5 101.5
     # source to the well tap
@@ -569,7 +569,7 @@ proc draw_assist {} {
     via2 $upper_x(clamp) $bus_y(clamp)
     # gate (trip) contact raised clear of the strips
     rect metal1 37.155 99.835 37.445 100.6
-    via1 $px 100.4
+    via1 $clamp_x 100.4
     # well on out
     vwire metal3 $upper_x(gate) 89.2 101.2 0.4
     via2 $upper_x(gate) 101.2
@@ -577,9 +577,9 @@ proc draw_assist {} {
 
     # trip: M1 drain, M22 gate, M20 and M21 drains; short on metal2
     set trip_x 35.9
-    via1 [strip_x $m1x 1 1] 98.5
-    vwire metal2 [strip_x $m1x 1 1] 98.5 100.4 0.3
-    hwire metal2 [strip_x $m1x 1 1] $px 100.4 0.3
+    via1 [strip_x $assist1_x 1 1] 98.5
+    vwire metal2 [strip_x $assist1_x 1 1] 98.5 100.4 0.3
+    hwire metal2 [strip_x $assist1_x 1 1] $clamp_x 100.4 0.3
 
     # PMOS column: drains on the trip line at the left, sources on a vdd
     # line under the select track, which it shields from trip
@@ -600,17 +600,17 @@ proc draw_assist {} {
             m19   { rect metal1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$cx + 0.2}] $y }
             default { rect metal1 [expr {$trip_x - 0.2}] [expr {$y - 0.4}] [expr {$left + 0.115}] $y }
         }
-        set py_($role) $y
+        set column_y($role) $y
     }
     vwire metal1 $vdd_x [expr {$well_bottom + 0.5}] [expr {$row0 + 8.0}] 0.4
-    rect metal1 [expr {$cx - 0.2}] [expr {[gate_y pfet 1 $py_(m20)] - 0.115}] \
-        [expr {$cx + 0.2}] [expr {[gate_y pfet 1 $py_(m21)] + 0.115}]
-    rect metal1 [expr {$trip_x - 0.2}] [expr {$py_(m20) - 0.4}] [expr {$trip_x + 0.2}] $py_(m21)
-    vwire metal2 $trip_x 100.4 [expr {$py_(m20) - 0.2}] 0.3
-    via1 $trip_x [expr {$py_(m20) - 0.2}]
+    rect metal1 [expr {$cx - 0.2}] [expr {[gate_y pfet 1 $column_y(m20)] - 0.115}] \
+        [expr {$cx + 0.2}] [expr {[gate_y pfet 1 $column_y(m21)] + 0.115}]
+    rect metal1 [expr {$trip_x - 0.2}] [expr {$column_y(m20) - 0.4}] [expr {$trip_x + 0.2}] $column_y(m21)
+    vwire metal2 $trip_x 100.4 [expr {$column_y(m20) - 0.2}] 0.3
+    via1 $trip_x [expr {$column_y(m20) - 0.2}]
 
     # ref up from the unit row to the diode gate
-    set ref_gate [gate_y pfet 1 $py_(m19)]
+    set ref_gate [gate_y pfet 1 $column_y(m19)]
     vwire metal2 31.5 $ref_line $ref_gate 0.3
     hwire metal2 31.5 $cx $ref_gate 0.3
     via1 $cx $ref_gate
