@@ -43,10 +43,18 @@ xmob  midb outa 0 0 sky130_fd_pr__nfet_01v8 L=20 W=12 nf=1 ad=3.48 as=3.48 pd=24
 vfb fb 0 dc 0.4
 
 * Device under test: sense_k on in_k, inj on vpd
+* Gate clamp line as the core makes it: follower replicas on vpd fed with
+* 0.5 nA from a bench rail. The assists stay off at balance, so the line
+* only has to sit where it would.
+vclrail clrail 0 dc 1.8
+iclamp  clrail clamp dc 0.5n
+xmclamp clamp clamp vpd 0 sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=32 m=32
+
 xdut vdd 0 in1 in2 in3 in4 in5 in6 in7
 + in1 in2 in3 in4 in5 in6 in7
 + vpd vref_lo vref_hi fb outa fb ibias vpd
-+ sel1 sel2 sel3 sel4 sel5 sel6 sel7  alcent_array
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 clamp  alcent_array
 
 .control
 * vfb carries the pair current into outb less the mirror's output current,

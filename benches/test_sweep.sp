@@ -85,7 +85,7 @@ cload vout 0 5p
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(vout) v(idle) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(strobe)
+save v(vdd) i(vdd) v(vout) v(idle) v(sel1) v(sel2) v(sel3) v(sel4) v(sel5) v(sel6) v(sel7) v(strobe) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
 tran 20u 82m 0 20u
 rusage time
 set wr_singlescale
@@ -126,6 +126,10 @@ end
 * Supply current rise at each position over the idle dwell
 source benches/measure/supply_rise.ctl
 echo "idd_rise_min_na = $&rise_min"
+
+* Largest kick of a select edge on an input that stays dark
+source benches/measure/select_kick.ctl
+echo "select_kick_mv = $&kick"
 
 * A missed reading or a wrong select fails the sweep outright
 echo "select_faults = $&faults"

@@ -261,7 +261,121 @@ other blocks on their schematics.
        printed r moved from 1.0003 to 1.2424 in the same patched copy
        (``doc/fault_aggregator.md``).
 
-6. Planted faults
+6. Review once the specification was built
+==========================================
+
+The built design was read and run again after the model, sequencer, flow
+and datasheet landed. Every row held, and these findings were taken up in
+the next revision. Figures are from ``signoff sim`` runs of this revision
+with the array extracted unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Step between adjacent inputs: Vout first moved 15 to 26 mV the wrong
+       way and overshot 9 to 16 mV, because outa (1.84 pF) fell with the
+       dip in total pair current and its charge left outb through the
+       mirror.
+     - High
+     - Mirror gate driven by a low-VT follower from outa, whose drain load
+       returns the charge of outa to outb through a 1 pF MIM; 0.5 pF on
+       outa for the gate loop. Steps toward the middle now move 0.65 to
+       0.9 mV the wrong way at typical; steps toward an end input still
+       move up to 3.2 mV, which is open.
+     - step_excursion and step_overshoot (tracking), mirror_phase_margin
+       (output_loop); the excursion row is in ``signoff/pending``
+   * - W2
+     - The cell that goes dark left a 1/t tail of about 24 fC, so the 1 mV
+       settling took 260 to 595 us.
+     - High
+     - Slew assist in each cell (alcent_assist) that pulls the follower
+       gate to a clamp line made by follower replicas (alcent_clamp); 3 um2
+       mirror units. Settling is now about 255 us at typical, above the
+       150 us row.
+     - settle_time and its goal (tracking), in ``signoff/pending``
+   * - W3
+     - step_time's 10 percent crossing fell after the wrong-way swing, so
+       the row read 12 us for a step that settled in 595 us.
+     - Medium
+     - tracking prints the wrong-way move, the overshoot and the settling
+       of each step from the step instant (``step_response.ctl``).
+     - Known-answer cases ``step_wrong_way``, ``step_never_settles``,
+       ``step_clean``, ``step_down`` and ``step_no_samples``
+   * - W4
+     - 64.8 nA of the 136 nA supply was the diode that made pbias, and the
+       buffer's 1:64 copy rested on two channel lengths.
+     - Medium
+     - pbias diode at 8 nA, one 2/2 PMOS unit against eight in the buffer
+       tail, sunk by 232 units of the ibias diode's own 1/4 unit. The
+       supply is 94.3 nA at typical with the assists and the gate driver.
+     - supply_current and its goal of 100 nA; ``make crossings`` also
+       runs ibias at 0.7 and 1.3 nA
+   * - W5
+     - Each select line ran beside its own input (1.35 fF) and across the
+       1:5 mirror gates (0.68 fF).
+     - Medium
+     - Selects at the cell's far margin behind a vpd track: 0.037 fF to
+       in_k and under 0.01 fF to the mirror gate in the extraction. The
+       kick on the selected input itself is not separated from its
+       injection and is not in the figure.
+     - select_kick (test_sweep), 0.0009 mV at typical
+   * - W6
+     - The op-amp's pair and load had no dummies and opposite current
+       directions, the mirror diode sat off the tail centroid, the end
+       cells had no neighbour and fb ran beside nbias.
+     - Low
+     - Dummies and one current direction in the op-amp, the diode third of
+       six units with 3 um of well margin (still 1.2 um from the tail
+       centroid, as a single row of six allows), an end strip beyond cells
+       1 and 7, and a vss track between fb and nbias (fb to nbias 0.027 fF).
+     - DRC, LVS and array_centroid of ``signoff/alcent_array.toml``
+
+7. Review of the plan beyond the specification
+==============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A slew assist on the node error keeps current at balance and would
+       take the input loop at 10 pA to about 20 degrees.
+     - High
+     - The assist's trip node sits at vdd at balance, senses through
+       sense_k only and stops at the clamp line. input_loop reads 61.7
+       degrees at 10 pA at typical with the assist in every cell.
+     - phase_margin and phase_margin_10na (input_loop)
+   * - X2
+     - A small aggregator device breaks the mismatch budget.
+     - High
+     - The lower devices keep 12/20 um (240 um2). Speed comes from the
+       driven gate, not from smaller devices.
+     - centroid_error (20 samples a corner); the 200-sample record is
+       not yet rerun on this revision
+   * - X5
+     - With C_int of 2.3 pF the output loop alone needs 120 to 135 us to
+       reach 1 mV.
+     - Medium
+     - C_int is now C1 (0.29 pF) and C2 (1 pF) with parasitics. The
+       output margin is 70.6 degrees with one input at 1 nA at typical;
+       with a 10 nA spot it is 31 degrees, because the loop's crossing
+       scales with the light while the buffer's pole does not.
+     - output_phase_margin and output_phase_margin_10na (output_loop);
+       the 10 nA row is in ``signoff/pending``
+
+8. Planted faults
 =================
 
 Each fault is a patch in ``tests/faults/`` that the sign-off applies to a

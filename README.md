@@ -7,8 +7,12 @@ every pair sits on its position voltage from a res_high_po divider, the other
 on Vout. The pair currents are summed on an NMOS mirror whose output node
 integrates the difference, and a unity-gain buffer inside the loop drives
 Vout, which settles at the mean of the positions weighted by the input
-currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 136 nA
-at typical with one input lit (supply row of the run in section 2).
+currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 94.3 nA
+at typical with one input lit (supply bench of this revision, section 2).
+A slew assist in each cell pulls the follower gate of an input that goes
+dark down to a clamp line, and the mirror gate is driven from outa with its
+charge returned to the integrating node, so that a step between inputs
+moves Vout the wrong way by at most a few millivolts.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
 by a SystemVerilog sequencer on a tester strobe. The seven cells and the
 divider are drawn in Magic as one array, with the pairs interdigitated and
@@ -22,10 +26,12 @@ the divider laid along the row.
  +--v------------ alcent_array (drawn) -------------v------------v--+
  |  alcent_cell x7                        alcent_divider            |
  |   in -> alcent_opamp -> alcent_follower --(1:5)--> tail          |
+ |         alcent_assist (gate -> clamp when the input goes dark)   |
  |   p_k ------------> alcent_pair <------------- fb               |
  |   sel_k -> alcent_switch (inj -> in)        outa     outb        |
  +-----------------------------------------------|--------|---------+
    ibias -> alcent_bias (nbias, pbias)           v        v
+   ibias, vpd -> alcent_clamp (clamp)              |        |
    itest -> alcent_injector (inj)             alcent_aggregator
    strobe, rst_n -> alcent_sequencer          (C_int on outb)
                     -> sel1..sel7, idle              |
@@ -35,45 +41,36 @@ the divider laid along the row.
 
 ## 2. Results
 
-The table below collects the spec tables of `signoff run` on
-`signoff/alcent.toml` and `signoff/alcent_array.toml`, as `.ci/run` ran
-them on a clean clone on 2026-12-22 (3 min 33 s wall on 8 cores), and both
-end SIGNOFF PASS with every fault caught. The
-seven cells and the divider are drawn (`layout/alcent_array.tcl`) and run
-on their C-only extraction in every bench. The aggregator, buffer, bias and
-injector outside the array are not drawn and run from their schematics, so
-signoff prints the whole-circuit rows as met on the schematic. The figures
-are at the three corners tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, and the
-centroid error takes 20 mismatch samples at each corner.
+The circuit changed in this revision: a slew assist and clamp line, 3 um2
+mirror units, a driven mirror gate with its charge returned to outb, C_int
+of about 1.4 pF, a pbias diode at 8 nA, and the array redrawn with the
+selects behind a vpd track. The table gives the figures of single-bench
+`signoff sim` runs of this revision (array extracted, the aggregator,
+buffer, bias, clamp line and injector from their schematics). The verdict
+of both configurations is that of `.ci/run` on a clean clone, whose unmet
+rows are listed in `signoff/pending`. The datasheet, the 200-sample
+mismatch record, the crossings record and the operating-point table were
+made on the previous revision and are not yet rerun.
 
-| Row | Limit | Worst | Where | Netlist |
+| Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| Centroid error, every corner with mismatch | at most 4.5 mV | 1.93 mV | ss_0C_1v62, sample 5 | array extracted |
-| Least step between adjacent positions | at least 0.001 mV | 13.68 mV | ss_0C_1v62 | array extracted |
-| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.72 mV | tt_27C_1v80 | array extracted |
-| Settled tracking error, typical | at most 4.5 mV | 0.76 mV | tt_27C_1v80 | array extracted |
-| Settled tracking error, every corner | at most 4.5 mV | 0.81 mV | ff_70C_1v98 | array extracted |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 46.8 us | ss_0C_1v62 | array extracted |
-| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.2 deg | ff_70C_1v98 | array extracted |
-| Output loop phase margin with 5 pF | at least 45 deg | 57.7 deg | ff_70C_1v98 | array extracted |
-| Buffer loop phase margin with 5 pF | at least 45 deg | 85.6 deg | ff_70C_1v98 | array extracted |
-| Vout error after start-up | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | array extracted |
-| Input node distance from vpd after start-up | at most 20 mV | 3.38 mV | ff_70C_1v98 | array extracted |
-| Supply current, one input lit | at most 500 nA | 136.1 nA | tt_27C_1v80 | array extracted |
-| Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | array extracted |
-| Supply rise with each injection (project row) | at least 3 nA | 5.86 nA | ss_0C_1v62 | array extracted |
-| Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | extracted |
-| Array DRC (KLayout and Magic) and LVS | clean, match | clean, match | | drawn |
-| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.014 mV | tt_27C_1v80 | model against array extracted |
-| Sequencer bench around the model, failed checks | none | 0 | one run | RTL and model in Icarus |
-| Sequencer outputs unknown after reset | none | 0 | one run | RTL in Icarus |
-| Sequencer layout, routing and antenna violations | none | 0 | one run | sky130hd, routed |
-| Sequencer setup slack, strobe at 10 ns, 5 % derate | at least 0 ns | 5.30 ns | slow library (ss, -40 C, 1.60 V) | sky130hd, routed |
-| Sequencer hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast library (ff, -40 C, 1.95 V) | sky130hd, routed |
-| Planted faults | every one caught | 4 of 4, and 1 of 1 in the array | | |
+| Settled tracking error, typical | at most 4.5 mV | 0.87 mV | tt_27C_1v80 | tracking, schematic array |
+| Wrong-way move after a step (project row) | at most 1 mV | 3.2 mV, unmet | tt_27C_1v80, step 6 to 7 | tracking, schematic array |
+| Overshoot after a step (project row) | at most 2 mV | 0.18 mV | tt_27C_1v80 | tracking, schematic array |
+| 1 mV settling (project row, goal 100 us) | at most 150 us | 255 us, unmet | tt_27C_1v80, step 7 to 6 | tracking, schematic array |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 206 us | tt_27C_1v80 | tracking, schematic array |
+| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.5 deg | ff_70C_1v98 | input_loop, array extracted |
+| Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.0 deg | ff_70C_1v98 | input_loop, array extracted |
+| Output loop phase margin, one input at 1 nA | at least 45 deg | 65.3 deg | ff_70C_1v98 | output_loop, array extracted |
+| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 28.5 deg, unmet | ff_70C_1v98 | output_loop, array extracted |
+| Buffer loop phase margin | at least 45 deg | 79.8 deg | ff_70C_1v98, 10 nA spot | output_loop, array extracted |
+| Mirror gate loop phase margin (project rows) | at least 45 deg | 56.4 deg | ff_70C_1v98 | output_loop, array extracted |
+| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 94.3 nA | tt_27C_1v80 | supply, schematic array |
+| Test-mode reading, each injection | at most 4.5 mV | 0.85 mV | tt_27C_1v80 | test_sweep, array extracted |
+| Largest select kick on a dark input (project row) | at most 1 mV | 0.0009 mV | tt_27C_1v80 | test_sweep, array extracted |
+| Array alone, centroid at the current balance | at most 4.5 mV | 0.73 mV | tt_27C_1v80 | array, extracted |
 
-The drawn array covers 320 x 131 um (41,852 um2) and carries 4.9 pF of
-extracted wiring capacitance in all. The picture below is made from its
+The drawn array covers 320 x 147 um (47,136 um2). The picture below is made from its
 GDS by `make picture`.
 
 ![Drawn array](doc/alcent_array.png)
