@@ -689,7 +689,6 @@ def plot_step() -> pathlib.Path:
         zoom.plot((time[inside] - step_at) * 1e6, vout[inside] * 1e3 - final, color=colour,
                   label=f"{corner}, {number(one(logged('tracking', corner), name, corner))} us")
     zoom.axhspan(-1, 1, color="0.85", zorder=0, label="1 mV band")
-    zoom.set_ylim(-16, 16)
     whole.set_xlabel("time (ms)")
     whole.set_ylabel("Vout (mV)")
     whole.set_title("spot 1 to 7 and back, 10 ms a position")
@@ -871,7 +870,7 @@ def generated_part(images: list[pathlib.Path]) -> list[str]:
         "![Vout against spot position](datasheet_transfer.png)",
         "",
         "The step response is the tracking run on the extracted array. The right panel shows"
-        " the step with the longest settling at any corner.",
+        " the step with the longest settling at any corner, with its whole swing.",
         "",
         "![Step response](datasheet_step.png)",
         "",
