@@ -10,9 +10,15 @@ vdd vdd 0 {vdd}
 iib 0 ibias dc 1n
 xbias vdd 0 ibias nbias pbias alcent_bias
 
+* The light-scaled tail as with one input lit: the aggregator's driver
+* load carries about 10 nA
+ilift lift 0 dc 10n
+xlift lift lift vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+
 * Unity gain with the bench load
 vin in 0 dc @P4@ ac 1
-xfollow vdd 0 in out out pbias alcent_buffer
+xfollow vdd 0 in out out pbias lift alcent_buffer
 cload out 0 5p
 
 * Open loop, output held, inn swept by vd about inp
@@ -20,7 +26,7 @@ vinp inp 0 @P4@
 vd vd 0 0
 einn inn inp vd 0 1
 vhold hold 0 @P4@
-xopen vdd 0 inp inn openout pbias alcent_buffer
+xopen vdd 0 inp inn openout pbias lift alcent_buffer
 vmout openout hold 0
 
 .control

@@ -13,12 +13,14 @@ C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=outa}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=drive}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=outb}
-T {Each side is a self-cascode. The upper device has 40 times the W/L of the lower one, which holds the lower drain near 70 mV} -400 -800 0 0 0.2 0.2 {}
-T {and keeps the ratio within 0.1 percent while outb sits anywhere from 355 to 445 mV.} -400 -760 0 0 0.2 0.2 {}
-T {M5 drives the mirror gates from outa, so outa carries only the pair drains and one small gate.} -400 -720 0 0 0.2 0.2 {}
-T {When line A falls, outa falls with it and its charge would leave outb through the mirror. The drain of M5 rises by} -400 -680 0 0 0.2 0.2 {}
-T {about as much, and C2 returns that charge to outb. C2 is set from step runs on the extracted array at the three corners:} -400 -640 0 0 0.2 0.2 {}
-T {25.5 um balances the wrong-way moves of steps up and down. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -600 0 0 0.2 0.2 {}
+C {opin.sym} -400 0 0 0 {name=p6 lab=lift}
+T {Each side is a self-cascode. The upper device has 40 times the W/L of the lower one, which holds the lower drain near 70 mV} -400 -840 0 0 0.2 0.2 {}
+T {and keeps the ratio within 0.1 percent while outb sits anywhere from 355 to 445 mV.} -400 -800 0 0 0.2 0.2 {}
+T {M5 drives the mirror gates from outa, so outa carries only the pair drains and one small gate.} -400 -760 0 0 0.2 0.2 {}
+T {When line A falls, outa falls with it and its charge would leave outb through the mirror. The drain of M5 rises by} -400 -720 0 0 0.2 0.2 {}
+T {about as much, and C2 returns that charge to outb. C2 is set from step runs on the extracted array at the three corners:} -400 -680 0 0 0.2 0.2 {}
+T {25.5 um balances the wrong-way moves of steps up and down. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -640 0 0 0.2 0.2 {}
+T {lift also biases the light-scaled tail of the buffer.} -400 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

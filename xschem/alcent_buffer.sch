@@ -14,8 +14,11 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=in}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=pbias}
+C {iopin.sym} -400 40 0 0 {name=p7 lab=lift}
 T {Pair bodies sit on the tail in their own well. That removes the body effect and leaves the tail 0.4 V of headroom at 1.62 V.} -400 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 150 -200 0 0 {name=M1[7:0] L=2 W=2 nf=1 mult=1
+T {The output loop crosses in proportion to the light, so M6 adds a copy of the mirror driver's current, which follows line A.} -400 -380 0 0 0.2 0.2 {}
+T {With a 10 nA spot the tail then carries about 150 nA and the buffer's pole stays above the loop's crossing.} -400 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 150 -200 0 0 {name=M1[5:0] L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,8 +30,7 @@ N 170 -170 170 -150 {lab=tail}
 C {lab_pin.sym} 170 -150 0 1 {name=l3 lab=tail}
 N 170 -200 190 -200 {lab=vdd}
 C {lab_pin.sym} 190 -200 0 1 {name=l4 lab=vdd}
-T {tail, 8 units of the pbias diode: 64 nA.
-The output-loop margin rests on this current.} 260 -210 0 0 0.2 0.2 {}
+T {fixed tail, 6 units of the pbias diode: 48 nA} 260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 L=0.5 W=160 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,3 +83,16 @@ C {lab_pin.sym} 320 250 0 1 {name=l19 lab=vss}
 N 320 200 340 200 {lab=vss}
 C {lab_pin.sym} 340 200 0 1 {name=l20 lab=vss}
 T {matched to M4} 370 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M6 L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 620 -230 620 -250 {lab=vdd}
+C {lab_pin.sym} 620 -250 0 1 {name=l21 lab=vdd}
+N 580 -200 560 -200 {lab=lift}
+C {lab_pin.sym} 560 -200 0 0 {name=l22 lab=lift}
+N 620 -170 620 -150 {lab=tail}
+C {lab_pin.sym} 620 -150 0 1 {name=l23 lab=tail}
+N 620 -200 640 -200 {lab=vdd}
+C {lab_pin.sym} 640 -200 0 1 {name=l24 lab=vdd}
+T {light-scaled tail, matched to the driver load M7 of the aggregator} 660 -210 0 0 0.2 0.2 {}

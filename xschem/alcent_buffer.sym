@@ -11,7 +11,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 240 {}
+B 4 -60 -20 60 260 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -30,5 +30,8 @@ T {out} -55 154 0 0 0.2 0.2 {}
 L 4 -80 200 -60 200 {}
 B 5 -82.5 197.5 -77.5 202.5 {name=pbias dir=inout}
 T {pbias} -55 194 0 0 0.2 0.2 {}
-T {@symname} -60 250 0 0 0.2 0.2 {}
+L 4 -80 240 -60 240 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=lift dir=inout}
+T {lift} -55 234 0 0 0.2 0.2 {}
+T {@symname} -60 290 0 0 0.2 0.2 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}
