@@ -68,7 +68,7 @@ foreach spot 1 7
   end
   let buffer_tail = v(vdd) - v(xdut.xcore.xbuf.tail)
   let outb = v(xdut.xcore.outb)
-  let outa = v(xdut.xcore.outa)
+  let outa = v(xdut.outa)
   let vout = v(vout)
   let idd = -i(vdd) * 1e9
   echo "spot{$spot}_buffer_tail_v = $&buffer_tail"

@@ -52,7 +52,12 @@ def simulate(bench: str, corner: str, out: str,
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    if done.returncode != 0:
+    # A missed row is a result that the record keeps; anything else stops it
+    missed = any(line.startswith("row ") and ", missed" in line
+                 for line in done.stdout.splitlines())
+    unmeasured = any(line.startswith("row ") and "not measured" in line
+                     for line in done.stdout.splitlines())
+    if done.returncode != 0 and (not missed or unmeasured):
         sys.exit(f"{bench} at {corner} failed:\n{done.stdout}{done.stderr}")
     return done.stdout, cpu
 

@@ -313,8 +313,9 @@ with the array extracted unless a row says otherwise.
        buffer's 1:64 copy rested on two channel lengths.
      - Medium
      - pbias diode at 8 nA, one 2/2 PMOS unit against eight in the buffer
-       tail, sunk by 232 units of the ibias diode's own 1/4 unit. The
-       supply is 94.3 nA at typical with the assists and the gate driver.
+       tail, sunk by 232 units of the ibias diode's own 1/4 unit. With the
+       assists, the gate driver and the light-scaled buffer tail the supply
+       is 89.7 nA at typical.
      - supply_current and its goal of 100 nA; ``make crossings`` also
        runs ibias at 0.7 and 1.3 nA
    * - W5
@@ -362,18 +363,21 @@ with the array extracted unless a row says otherwise.
      - High
      - The lower devices keep 12/20 um (240 um2). Speed comes from the
        driven gate, not from smaller devices.
-     - centroid_error (20 samples a corner); the 200-sample record is
-       not yet rerun on this revision
+     - centroid_error (20 samples a corner); ``make mismatch`` (200
+       samples a corner) gives 3.37 mV at worst, at ss_0C_1v62
    * - X5
      - With C_int of 2.3 pF the output loop alone needs 120 to 135 us to
        reach 1 mV.
      - Medium
-     - C_int is now C1 (0.29 pF) and C2 (1 pF) with parasitics. The
-       output margin is 70.6 degrees with one input at 1 nA at typical;
-       with a 10 nA spot it is 31 degrees, because the loop's crossing
-       scales with the light while the buffer's pole does not.
+     - C_int is C1 (0.29 pF) and the charge-return C2 (1.3 pF) with
+       wiring, so the integrator's time constant is 34 to 39 us, not the
+       25 us planned: C2 is sized against outa, which the gate loop needs.
+       The loop's crossing scales with the light, so the buffer tail
+       follows it too (48 nA fixed and a copy of the gate driver's
+       current). The output margin is then 49.7 degrees or more with a
+       10 nA spot and 70.8 or more with one input at 1 nA.
      - output_phase_margin and output_phase_margin_10na (output_loop);
-       the 10 nA row is in ``signoff/pending``
+       the time constant is in ``signoff/pending``
 
 8. Planted faults
 =================

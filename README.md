@@ -33,7 +33,7 @@ the divider laid along the row.
    ibias -> alcent_bias (nbias, pbias)           v        v
    ibias, vpd -> alcent_clamp (clamp)              |        |
    itest -> alcent_injector (inj)             alcent_aggregator
-   strobe, rst_n -> alcent_sequencer          (C_int on outb)
+   strobe, rst_n -> alcent_sequencer   (driven gate, C_int on outb)
                     -> sel1..sel7, idle              |
                                               alcent_buffer -> vout (5 pF)
                                                      vout -> fb
@@ -138,8 +138,8 @@ Every bench drives the IP with the values below.
 |---|---|---|
 | vdd | 1.62 to 1.98 V | supply |
 | vref_lo, vref_hi | 0.355 V, 0.445 V through 1 kohm | divider ends, positions 355 to 445 mV on a 15 mV pitch |
-| vpd | 0.50 V through 1 kohm | photodiode bias |
-| ibias | 1.0 nA into the pin | op-amp tails (31 pA each) and buffer tail (64 nA) |
+| vpd | 0.50 V through 1 kohm | photodiode bias, and sink of the clamp line (about 0.5 nA) |
+| ibias | 1.0 nA into the pin | op-amp and assist tails (31 pA units), clamp line (0.5 nA) and buffer tail (48 nA, plus a copy of the mirror driver's current) |
 | itest | 1.0 nA into the pin | injected test current |
 | in1..in7 | current source and 0.5 pF | 1 nA bright, 10 pA dark |
 | sel1..sel7, idle | 0 or vdd | test selects, from the sequencer through sky130_fd_sc_hd__buf_2 |

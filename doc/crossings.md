@@ -5,7 +5,8 @@ Do not edit it by hand.
 
 CI runs every row at the three corners of the sign-off configuration. The
 crossings below move the temperature, the supply or the passives of one of
-those corners to the opposite extreme. Each was run once with the centroid,
+those corners to the opposite extreme, or the bench bias current ibias of
+the typical corner 30 percent either way. Each was run once with the centroid,
 tracking, input_loop, output_loop and startup benches, on the netlists that
 the sign-off configuration names. The passives crossings use
 `tests/crossings/alcent_passives.toml`, which includes the sign-off
@@ -15,33 +16,43 @@ configuration and adds their two corners.
 
 The table gives the conditions of each crossing.
 
-| Crossing | Process | Temperature (C) | vdd (V) | Resistors, capacitors | Run as |
-|---|---|---|---|---|---|
-| ss_70C_1v62 | ss | 70 | 1.62 | high | ss_0C_1v62 --at temp=70 |
-| ff_0C_1v98 | ff | 0 | 1.98 | low | ff_70C_1v98 --at temp=0 |
-| ff_70C_1v62 | ff | 70 | 1.62 | low | ff_70C_1v98 --at vdd=1.62 |
-| ss_0C_1v62_rclow | ss | 0 | 1.62 | low | ss_0C_1v62_rclow |
-| ff_70C_1v98_rchigh | ff | 70 | 1.98 | high | ff_70C_1v98_rchigh |
+| Crossing | Process | Temperature (C) | vdd (V) | ibias (nA) | Resistors, capacitors | Run as |
+|---|---|---|---|---|---|---|
+| ss_70C_1v62 | ss | 70 | 1.62 | 1.0 | high | ss_0C_1v62 --at temp=70 |
+| ff_0C_1v98 | ff | 0 | 1.98 | 1.0 | low | ff_70C_1v98 --at temp=0 |
+| ff_70C_1v62 | ff | 70 | 1.62 | 1.0 | low | ff_70C_1v98 --at vdd=1.62 |
+| ss_0C_1v62_rclow | ss | 0 | 1.62 | 1.0 | low | ss_0C_1v62_rclow |
+| ff_70C_1v98_rchigh | ff | 70 | 1.98 | 1.0 | high | ff_70C_1v98_rchigh |
+| tt_27C_1v80_ibias0n7 | tt | 27 | 1.80 | 0.7 | typical | tt_27C_1v80 --at ibias_dc=0.7n |
+| tt_27C_1v80_ibias1n3 | tt | 27 | 1.80 | 1.3 | typical | tt_27C_1v80 --at ibias_dc=1.3n |
 
 ## 2. Figures
 
 The table gives the worst value of each row at each crossing, and marks
 a missed limit. A row with mismatch takes its samples as in CI
 (20 for centroid_error). Rows that the specification sets at the
-typical corner alone are left out.
+typical corner alone are left out, the ibias crossings included.
 
-| Row | Bench | Limit | ss_70C_1v62 | ff_0C_1v98 | ff_70C_1v62 | ss_0C_1v62_rclow | ff_70C_1v98_rchigh |
-|---|---|---|---|---|---|---|---|
-| centroid_error | centroid | at most 4.5 mV | 1.817 | 1.944 | 1.834 | 1.947 | 1.856 |
-| monotonic | centroid | at least 0.001 mV | 13.71 | 13.68 | 13.71 | 13.68 | 13.7 |
-| tracking | tracking | at most 4.5 mV | 0.74 | 0.7839 | 0.7841 | 0.81 | 0.7771 |
-| step_time | tracking | at most 350 us | 46.2 | 36.8 | 37.5 | 38.5 | 44.2 |
-| phase_margin | input_loop | at least 45 deg | 63.71 | 59.81 | 59.25 | 59.66 | 63.81 |
-| output_phase_margin | output_loop | at least 45 deg | 60.64 | 60.65 | 56.82 | 59.13 | 61.91 |
-| buffer_phase_margin | output_loop | at least 45 deg | 85.98 | 86.02 | 85.42 | 85.55 | 86.36 |
-| startup | startup | at most 4.5 mV | 0.6801 | 0.7479 | 0.6737 | 0.7764 | 0.6902 |
-| startup_inputs | startup | at most 20 mV | 1.311 | 2.001 | 1.656 | 0.8361 | 3.389 |
-| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 606.7 | 505.6 | 593.8 | 528.5 | 595.1 |
+| Row | Bench | Limit | ss_70C_1v62 | ff_0C_1v98 | ff_70C_1v62 | ss_0C_1v62_rclow | ff_70C_1v98_rchigh | tt_27C_1v80_ibias0n7 | tt_27C_1v80_ibias1n3 |
+|---|---|---|---|---|---|---|---|---|---|
+| centroid_error | centroid | at most 4.5 mV | 2.549 | 2.538 | 2.589 | 2.512 | 2.607 | 2.52 | 2.52 |
+| monotonic | centroid | at least 0.001 mV | 13.71 | 13.68 | 13.7 | 13.67 | 13.7 | 13.7 | 13.7 |
+| tracking | tracking | at most 4.5 mV | 0.8168 | 0.9527 | 0.795 | 0.9964 | 0.8149 | 0.8626 | 0.8627 |
+| step_time | tracking | at most 350 us | 281.6 | 224 | 226.6 | 233.3 | 284.1 | 258.8 | 243.8 |
+| phase_margin | input_loop | at least 45 deg | 63.95 | 59.53 | 59.51 | 59.38 | 64.04 | 67.98 | 56.8 |
+| output_phase_margin | output_loop | at least 45 deg | 74.94 | 75.24 | 69.9 | 74.22 | 75.75 | 72.13 | 78.45 |
+| buffer_phase_margin | output_loop | at least 45 deg | 83.7 | 82.53 | 82.84 | 83.07 | 83.22 | 83.4 | 82.93 |
+| startup | startup | at most 4.5 mV | 0.8168 | 0.945 | 0.795 | 0.9948 | 0.8149 | 0.8627 | 0.8627 |
+| startup_inputs | startup | at most 20 mV | 1.425 | 2.002 | 1.769 | 0.8346 | 3.498 | 1.584 | 1.474 |
+| step_excursion | tracking | at most 1 mV | 4.39 (missed) | 2.633 (missed) | 6.02 (missed) | 2.346 (missed) | 4.022 (missed) | 2.799 (missed) | 2.797 (missed) |
+| step_overshoot | tracking | at most 2 mV | 0.1256 | 0.1932 | 0.1095 | 0.1785 | 0.1204 | 0.1766 | 0.1357 |
+| settle_time | tracking | at most 150 us | 360.9 (missed) | 339.1 (missed) | 297 (missed) | 308 (missed) | 400.7 (missed) | 395.8 (missed) | 306.7 (missed) |
+| mirror_phase_margin | output_loop | at least 45 deg | 61.38 | 56.25 | 57.77 | 56.43 | 61.45 | 57.95 | 60.12 |
+| mirror_phase_margin_10na | output_loop | at least 45 deg | 54.33 | 50.7 | 51.94 | 51.8 | 53.68 | 52.96 | 51.9 |
+| output_phase_margin_10na | output_loop | at least 45 deg | 55.25 | 46.08 | 49.02 | 44.9 (missed) | 56.38 | 49.36 | 52.87 |
+| buffer_phase_margin_10na | output_loop | at least 45 deg | 84.74 | 83.17 | 82.76 | 82.94 | 84.67 | 84.21 | 84.28 |
+| phase_margin_10na | input_loop | at least 45 deg | 88.52 | 87.87 | 88.1 | 87.89 | 88.51 | 88.29 | 88.16 |
+| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 360.9 | 339.1 | 297 | 308 | 400.7 | 395.8 | 306.7 |
 
 ## 3. Runs
 
@@ -76,3 +87,13 @@ schematics.
 | ff_70C_1v98_rchigh | input_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/input_loop` |
 | ff_70C_1v98_rchigh | output_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/output_loop` |
 | ff_70C_1v98_rchigh | startup | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml startup --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/startup` |
+| tt_27C_1v80_ibias0n7 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/centroid` |
+| tt_27C_1v80_ibias0n7 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/tracking` |
+| tt_27C_1v80_ibias0n7 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/input_loop` |
+| tt_27C_1v80_ibias0n7 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/output_loop` |
+| tt_27C_1v80_ibias0n7 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/startup` |
+| tt_27C_1v80_ibias1n3 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/centroid` |
+| tt_27C_1v80_ibias1n3 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/tracking` |
+| tt_27C_1v80_ibias1n3 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/input_loop` |
+| tt_27C_1v80_ibias1n3 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/output_loop` |
+| tt_27C_1v80_ibias1n3 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/startup` |

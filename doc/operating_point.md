@@ -13,12 +13,12 @@ Each figure is the voltage across the device that must stay saturated, against 0
 |---|---|---|---|---|
 | pair tail, bright cell at p7 | 1:5 mirror output | 0.448 | 0.245 | 0.680 |
 | pair tail, dark cell at p7 | 1:5 mirror output | 0.653 | 0.446 | 0.888 |
-| Mf drain, bright cell | follower Mf | 0.510 | 0.258 | 0.794 |
-| Mf drain, dark cell | follower Mf | 0.722 | 0.468 | 1.012 |
-| op-amp output to vdd, bright cell | op-amp PMOS load | 0.751 | 0.521 | 0.996 |
+| Mf drain, bright cell | follower Mf | 0.552 | 0.304 | 0.831 |
+| Mf drain, dark cell | follower Mf | 0.747 | 0.496 | 1.034 |
+| op-amp output to vdd, bright cell | op-amp PMOS load | 0.751 | 0.521 | 0.997 |
 | op-amp output to its tail, dark cell | op-amp output device | 0.612 | 0.727 | 0.449 |
 | op-amp tail node | op-amp tail | 0.261 | 0.207 | 0.337 |
-| buffer tail, spot on 1 | buffer tail | 0.813 | 0.556 | 1.108 |
+| buffer tail, spot on 1 | buffer tail | 0.816 | 0.558 | 1.110 |
 | outb, spot on 1 | aggregator output | 0.358 | 0.357 | 0.358 |
 | outb, spot on 7 | aggregator output | 0.441 | 0.441 | 0.442 |
 
@@ -28,12 +28,12 @@ The table gives the node voltages with the spot on input 1.
 
 | Node | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
 |---|---|---|---|
-| outa (V) | 0.3671 | 0.4153 | 0.3001 |
-| outb (V) | 0.3575 | 0.3572 | 0.3581 |
-| vout (V) | 0.3587 | 0.3587 | 0.3587 |
-| supply current (nA) | 136.1 | 126.9 | 140.6 |
-| in1 - vpd (mV) | 0.64 | -0.84 | 2.35 |
-| in7 - vpd (mV) | 1.52 | -0.03 | 3.38 |
+| outa (V) | 0.7303 | 0.8392 | 0.5831 |
+| outb (V) | 0.3577 | 0.3574 | 0.3583 |
+| vout (V) | 0.3588 | 0.3590 | 0.3588 |
+| supply current (nA) | 89.8 | 84.8 | 96.4 |
+| in1 - vpd (mV) | 0.64 | -0.83 | 2.20 |
+| in7 - vpd (mV) | 1.52 | -0.03 | 3.50 |
 
 ## 3. Junction current into each input
 
@@ -58,10 +58,10 @@ its simulations, mismatch samples included.
 
 | Bench | Netlist | CPU time (s) |
 |---|---|---|
-| centroid | extracted alcent_array | 77.3 |
-| tracking | extracted alcent_array | 86.7 |
-| input_loop | extracted alcent_array | 20.3 |
-| output_loop | extracted alcent_array | 13.4 |
-| supply | extracted alcent_array | 7.2 |
-| startup | extracted alcent_array | 9.6 |
-| test_sweep | extracted alcent_array | 14.7 |
+| centroid | extracted alcent_array | 231.7 |
+| tracking | extracted alcent_array | 305.6 |
+| input_loop | extracted alcent_array | 71.0 |
+| output_loop | extracted alcent_array | 50.1 |
+| supply | extracted alcent_array | 11.5 |
+| startup | extracted alcent_array | 20.4 |
+| test_sweep | extracted alcent_array | 35.0 |
