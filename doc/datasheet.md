@@ -41,7 +41,7 @@ any one input, stepped by a one-hot sequencer on a tester strobe.
  |   sel_k -> alcent_switch (inj -> in)        outa     outb        |
  +-----------------------------------------------|--------|---------+
    ibias -> alcent_bias (nbias, pbias)           v        v
-   ibias, vpd -> alcent_clamp (clamp)              |        |
+   ibias, vpd -> alcent_clamp (clamp)            |        |
    itest -> alcent_injector (inj)             alcent_aggregator
    strobe, rst_n -> alcent_sequencer   (driven gate, C_int on outb)
                     -> sel1..sel7, idle              |
