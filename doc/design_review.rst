@@ -266,8 +266,8 @@ other blocks on their schematics.
 
 The built design was read and run again after the model, sequencer, flow
 and datasheet landed. Every row held, and these findings were taken up in
-the next revision. Figures are from ``signoff sim`` runs of this revision
-with the array extracted unless a row says otherwise.
+the next revision. Figures are from ``make test`` on this revision, with
+the array extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -286,9 +286,8 @@ with the array extracted unless a row says otherwise.
      - High
      - Mirror gate driven by a low-VT follower from outa, whose drain load
        returns the charge of outa to outb through a 1 pF MIM; 0.5 pF on
-       outa for the gate loop. Steps toward the middle now move 0.65 to
-       0.9 mV the wrong way at typical; steps toward an end input still
-       move up to 3.2 mV, which is open.
+       outa for the gate loop. The wrong-way move is now 2.79 to 5.79 mV over the corners, largest
+       toward an end input, and the overshoot 0.17 mV; the move is open.
      - step_excursion and step_overshoot (tracking), mirror_phase_margin
        (output_loop); the excursion row is in ``signoff/pending``
    * - W2
@@ -297,8 +296,7 @@ with the array extracted unless a row says otherwise.
      - High
      - Slew assist in each cell (alcent_assist) that pulls the follower
        gate to a clamp line made by follower replicas (alcent_clamp); 3 um2
-       mirror units. Settling is now about 255 us at typical, above the
-       150 us row.
+       mirror units. Settling is now 338 to 362 us, above the 150 us row.
      - settle_time and its goal (tracking), in ``signoff/pending``
    * - W3
      - step_time's 10 percent crossing fell after the wrong-way swing, so
@@ -326,7 +324,7 @@ with the array extracted unless a row says otherwise.
        in_k and under 0.01 fF to the mirror gate in the extraction. The
        kick on the selected input itself is not separated from its
        injection and is not in the figure.
-     - select_kick (test_sweep), 0.0009 mV at typical
+     - select_kick (test_sweep), 0.0094 mV at worst
    * - W6
      - The op-amp's pair and load had no dummies and opposite current
        directions, the mirror diode sat off the tail centroid, the end
@@ -355,8 +353,8 @@ with the array extracted unless a row says otherwise.
        take the input loop at 10 pA to about 20 degrees.
      - High
      - The assist's trip node sits at vdd at balance, senses through
-       sense_k only and stops at the clamp line. input_loop reads 61.7
-       degrees at 10 pA at typical with the assist in every cell.
+       sense_k only and stops at the clamp line. phase_margin reads 59.5
+       degrees at worst, at 10 pA and 1 nA, with the assist in every cell.
      - phase_margin and phase_margin_10na (input_loop)
    * - X2
      - A small aggregator device breaks the mismatch budget.

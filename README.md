@@ -7,12 +7,12 @@ every pair sits on its position voltage from a res_high_po divider, the other
 on Vout. The pair currents are summed on an NMOS mirror whose output node
 integrates the difference, and a unity-gain buffer inside the loop drives
 Vout, which settles at the mean of the positions weighted by the input
-currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 94.3 nA
-at typical with one input lit (supply bench of this revision, section 2).
+currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 89.7 nA
+at typical with one input lit (supply row of the run in section 2).
 A slew assist in each cell pulls the follower gate of an input that goes
 dark down to a clamp line, and the mirror gate is driven from outa with its
 charge returned to the integrating node, so that a step between inputs
-moves Vout the wrong way by at most a few millivolts.
+moves Vout the wrong way by 2.8 to 5.8 mV instead of 15 to 26 mV.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
 by a SystemVerilog sequencer on a tester strobe. The seven cells and the
 divider are drawn in Magic as one array, with the pairs interdigitated and
@@ -41,34 +41,56 @@ the divider laid along the row.
 
 ## 2. Results
 
-The circuit changed in this revision: a slew assist and clamp line, 3 um2
-mirror units, a driven mirror gate with its charge returned to outb, C_int
-of about 1.4 pF, a pbias diode at 8 nA, and the array redrawn with the
-selects behind a vpd track. The table gives the figures of single-bench
-`signoff sim` runs of this revision (array extracted, the aggregator,
-buffer, bias, clamp line and injector from their schematics). The verdict
-of both configurations is that of `.ci/run` on a clean clone, whose unmet
-rows are listed in `signoff/pending`. The datasheet, the 200-sample
-mismatch record, the crossings record and the operating-point table were
-made on the previous revision and are not yet rerun.
+The table collects the spec tables of `signoff run` on `signoff/alcent.toml`
+and `signoff/alcent_array.toml` as `make test` ran them on this revision
+(2026-12-23, about 14 minutes on 8 cores). The array configuration ends
+SIGNOFF PASS. The whole-circuit configuration ends SIGNOFF OPEN: every
+specification row and every planted fault passes, and the two project rows
+on the step response, with their goal, stand unmet in `signoff/pending`.
+The seven cells and the divider run on their C-only extraction in every
+bench; the aggregator, buffer, bias, clamp line and injector are not drawn
+and run from their schematics, so signoff labels the whole-circuit rows as
+met on the schematic. The corners are tt_27C_1v80, ss_0C_1v62 and
+ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 
-| Row | Limit | Worst | Where | Run |
+| Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Settled tracking error, typical | at most 4.5 mV | 0.87 mV | tt_27C_1v80 | tracking, schematic array |
-| Wrong-way move after a step (project row) | at most 1 mV | 3.2 mV, unmet | tt_27C_1v80, step 6 to 7 | tracking, schematic array |
-| Overshoot after a step (project row) | at most 2 mV | 0.18 mV | tt_27C_1v80 | tracking, schematic array |
-| 1 mV settling (project row, goal 100 us) | at most 150 us | 255 us, unmet | tt_27C_1v80, step 7 to 6 | tracking, schematic array |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 206 us | tt_27C_1v80 | tracking, schematic array |
-| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.5 deg | ff_70C_1v98 | input_loop, array extracted |
-| Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.0 deg | ff_70C_1v98 | input_loop, array extracted |
-| Output loop phase margin, one input at 1 nA | at least 45 deg | 65.3 deg | ff_70C_1v98 | output_loop, array extracted |
-| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 28.5 deg, unmet | ff_70C_1v98 | output_loop, array extracted |
-| Buffer loop phase margin | at least 45 deg | 79.8 deg | ff_70C_1v98, 10 nA spot | output_loop, array extracted |
-| Mirror gate loop phase margin (project rows) | at least 45 deg | 56.4 deg | ff_70C_1v98 | output_loop, array extracted |
-| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 94.3 nA | tt_27C_1v80 | supply, schematic array |
-| Test-mode reading, each injection | at most 4.5 mV | 0.85 mV | tt_27C_1v80 | test_sweep, array extracted |
-| Largest select kick on a dark input (project row) | at most 1 mV | 0.0009 mV | tt_27C_1v80 | test_sweep, array extracted |
-| Array alone, centroid at the current balance | at most 4.5 mV | 0.73 mV | tt_27C_1v80 | array, extracted |
+| Centroid error, every corner with mismatch | at most 4.5 mV | 2.63 mV | ff_70C_1v98, sample 13 | array extracted |
+| Least step between adjacent positions | at least 0.001 mV | 13.68 mV | ss_0C_1v62 | array extracted |
+| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.86 mV | tt_27C_1v80 | array extracted |
+| Settled tracking error, every corner | at most 4.5 mV | 0.98 mV | ss_0C_1v62 | array extracted |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 270 us | ff_70C_1v98 | array extracted |
+| Wrong-way move after a step (project row) | at most 1 mV | 5.79 mV, unmet | ff_70C_1v98, step 6 to 7 | array extracted |
+| Overshoot after a step (project row) | at most 2 mV | 0.17 mV | ss_0C_1v62 | array extracted |
+| 1 mV settling (project row, goal 100 us) | at most 150 us | 362 us, unmet | ff_70C_1v98 | array extracted |
+| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.5 deg | ff_70C_1v98 | array extracted |
+| Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.0 deg | ff_70C_1v98 | array extracted |
+| Output loop phase margin, one input at 1 nA | at least 45 deg | 70.8 deg | ff_70C_1v98 | array extracted |
+| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 49.7 deg | ff_70C_1v98 | array extracted |
+| Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 82.6 deg | ff_70C_1v98 | array extracted |
+| Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 51.4 deg | ff_70C_1v98, 10 nA spot | array extracted |
+| Vout error after start-up | at most 4.5 mV | 0.98 mV | ss_0C_1v62 | array extracted |
+| Input node distance from vpd after start-up | at most 20 mV | 3.50 mV | ff_70C_1v98 | array extracted |
+| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 89.7 nA | tt_27C_1v80 | array extracted |
+| Test-mode reading, each injection | at most 4.5 mV | 0.96 mV | ss_0C_1v62 | array extracted |
+| Supply rise with each injection (project row) | at least 3 nA | 25.0 nA | ss_0C_1v62 | array extracted |
+| Largest select kick on a dark input (project row) | at most 1 mV | 0.0094 mV | ff_70C_1v98 | array extracted |
+| Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | extracted |
+| Array DRC (KLayout and Magic) and LVS | clean, match | clean, match | | drawn |
+| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.014 mV | tt_27C_1v80 | model against array extracted |
+| Sequencer bench around the model, failed checks | none | 0 | one run | RTL and model in Icarus |
+| Sequencer outputs unknown after reset | none | 0 | one run | RTL in Icarus |
+| Sequencer layout, routing and antenna violations | none | 0 | one run | sky130hd, routed |
+| Sequencer setup slack, strobe at 10 ns, 5 % derate | at least 0 ns | 5.30 ns | slow library (ss, -40 C, 1.60 V) | sky130hd, routed |
+| Sequencer hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast library (ff, -40 C, 1.95 V) | sky130hd, routed |
+| Planted faults | every one caught | 4 of 4, and 1 of 1 in the array | | |
+
+The records outside CI were made on this revision: `make mismatch` gives
+3.37 mV at worst over 200 samples a corner (`doc/mismatch.md`), and
+`make crossings` (`doc/crossings.md`) misses the 10 nA output margin by
+0.1 degree at one passives crossing, which is listed in `signoff/pending`
+with the step rows and the integrator's time constant (34 to 39 us against
+25 us).
 
 The drawn array covers 320 x 147 um (47,136 um2). The picture below is made from its
 GDS by `make picture`.

@@ -15,12 +15,13 @@ until the input is about 25 mV above vpd, then falls and closes a PMOS
 switch from the follower gate to a clamp line. The clamp line is made by
 32 follower replicas on vpd at 0.5 nA (alcent_clamp), so the gate stops
 where the follower carries about 15 pA. At balance the trip node is at the
-rail and the switch off, so the input loop's margin is unchanged (61.7
-degrees at typical, input_loop, array extracted). The 1:5 mirror units
+rail and the switch off, so the input loop's margin is unchanged (59.5
+degrees at worst over the corners, input_loop in `make test`). The 1:5 mirror units
 went from 6 to 3 um2.
 
-Result: the slowest 1 mV settling fell from 560 to 255 us at typical
-(tracking, this revision). It is still above the 150 us row. A cell that
+Result: the slowest 1 mV settling on the extracted array is 338 to
+362 us over the three corners (`make test` on this revision), against
+394 to 595 us before. It is still above the 150 us row. A cell that
 goes bright keeps its follower gate until its input has fallen about
 140 mV at 1 nA into 0.5 pF, some 70 to 100 us, and the assist of a cell
 that goes dark trips late when its input starts below vpd, as it does

@@ -16,15 +16,15 @@ schematic step run.
 
 Fix: the mirror gate is driven by a low-VT follower from outa (M5 of the
 aggregator), and the follower's drain load M7 swings against outa by about
-as much. A 1 pF MIM (C2) from that drain to outb returns the charge that
+as much. A 1.3 pF MIM (C2) from that drain to outb returns the charge that
 the mirror takes. C3 (0.5 pF) on outa holds the gate loop near 55 degrees.
 The lower devices keep 240 um2 each.
 
-Result: the wrong-way move of a step toward the middle is 0.65 to 0.9 mV
-and the overshoot below 0.2 mV at typical. A step toward an end input still
-moves up to 3.2 mV the wrong way (tracking at tt_27C_1v80, schematic
-array, this revision), because while both lit cells are weak the six dark
-inputs pull the centroid toward the middle. That part is the late arrival
+Result: tracking on the extracted array (`make test` on this revision)
+gives an overshoot of 0.17 mV at worst, and a wrong-way move of 2.79,
+3.31 and 5.79 mV at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, largest on
+the steps toward an end input. While both lit cells are weak, the six
+dark inputs pull the centroid toward the middle. That part is the late arrival
 of the cell that goes bright, and stays open in `signoff/pending`.
 
 ## Attempts on the remaining swing
