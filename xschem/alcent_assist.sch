@@ -54,6 +54,7 @@ C {lab_pin.sym} 500 -130 0 1 {name=l13 lab=common}
 C {lab_pin.sym} 460 -100 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 500 -70 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 500 -100 0 1 {name=l16 lab=vss}
+T {tail unit, 31 pA} 420 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -100 0 0 {name=M5 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,6 +63,7 @@ C {lab_pin.sym} 660 -130 0 1 {name=l17 lab=common}
 C {lab_pin.sym} 620 -100 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 660 -70 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 660 -100 0 1 {name=l20 lab=vss}
+T {tail unit, 31 pA} 580 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M6 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,6 +72,7 @@ C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=common}
 C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=nbias}
 C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 820 -100 0 1 {name=l24 lab=vss}
+T {tail unit, 31 pA} 740 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -100 0 0 {name=M7 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -78,6 +81,7 @@ C {lab_pin.sym} 980 -130 0 1 {name=l25 lab=common}
 C {lab_pin.sym} 940 -100 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 980 -70 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 980 -100 0 1 {name=l28 lab=vss}
+T {tail unit, 31 pA} 900 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -100 0 0 {name=M8 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,6 +90,7 @@ C {lab_pin.sym} 1140 -130 0 1 {name=l29 lab=common}
 C {lab_pin.sym} 1100 -100 0 0 {name=l30 lab=nbias}
 C {lab_pin.sym} 1140 -70 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1140 -100 0 1 {name=l32 lab=vss}
+T {tail unit, 31 pA} 1060 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M9 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -94,6 +99,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l33 lab=common}
 C {lab_pin.sym} -20 100 0 0 {name=l34 lab=nbias}
 C {lab_pin.sym} 20 130 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l36 lab=vss}
+T {tail unit, 31 pA} -60 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=M10 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,6 +108,7 @@ C {lab_pin.sym} 180 70 0 1 {name=l37 lab=common}
 C {lab_pin.sym} 140 100 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 180 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 180 100 0 1 {name=l40 lab=vss}
+T {tail unit, 31 pA} 100 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 100 0 0 {name=M11 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,6 +117,7 @@ C {lab_pin.sym} 340 70 0 1 {name=l41 lab=common}
 C {lab_pin.sym} 300 100 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 340 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 340 100 0 1 {name=l44 lab=vss}
+T {tail unit, 31 pA} 260 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 100 0 0 {name=M12 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,6 +126,7 @@ C {lab_pin.sym} 500 70 0 1 {name=l45 lab=common}
 C {lab_pin.sym} 460 100 0 0 {name=l46 lab=nbias}
 C {lab_pin.sym} 500 130 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 500 100 0 1 {name=l48 lab=vss}
+T {tail unit, 31 pA} 420 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 100 0 0 {name=M13 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,6 +135,7 @@ C {lab_pin.sym} 660 70 0 1 {name=l49 lab=common}
 C {lab_pin.sym} 620 100 0 0 {name=l50 lab=nbias}
 C {lab_pin.sym} 660 130 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 660 100 0 1 {name=l52 lab=vss}
+T {tail unit, 31 pA} 580 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M14 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,6 +144,7 @@ C {lab_pin.sym} 820 70 0 1 {name=l53 lab=common}
 C {lab_pin.sym} 780 100 0 0 {name=l54 lab=nbias}
 C {lab_pin.sym} 820 130 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l56 lab=vss}
+T {tail unit, 31 pA} 740 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 100 0 0 {name=M15 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -142,7 +153,7 @@ C {lab_pin.sym} 980 70 0 1 {name=l57 lab=ref}
 C {lab_pin.sym} 940 100 0 0 {name=l58 lab=nbias}
 C {lab_pin.sym} 980 130 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 980 100 0 1 {name=l60 lab=vss}
-T {reference unit} 900 145 0 0 0.2 0.2 {}
+T {reference unit, 31 pA} 900 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 100 0 0 {name=M16 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,6 +162,7 @@ C {lab_pin.sym} 1140 70 0 1 {name=l61 lab=ref}
 C {lab_pin.sym} 1100 100 0 0 {name=l62 lab=nbias}
 C {lab_pin.sym} 1140 130 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1140 100 0 1 {name=l64 lab=vss}
+T {reference unit, 31 pA} 1060 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M17 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -159,6 +171,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l65 lab=ref}
 C {lab_pin.sym} -20 300 0 0 {name=l66 lab=nbias}
 C {lab_pin.sym} 20 330 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l68 lab=vss}
+T {reference unit, 31 pA} -60 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 300 0 0 {name=M18 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -167,6 +180,7 @@ C {lab_pin.sym} 180 270 0 1 {name=l69 lab=ref}
 C {lab_pin.sym} 140 300 0 0 {name=l70 lab=nbias}
 C {lab_pin.sym} 180 330 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 180 300 0 1 {name=l72 lab=vss}
+T {reference unit, 31 pA} 100 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 300 0 0 {name=M19 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
