@@ -55,13 +55,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/alcent_array.gds
 
 # Magic loads an old .mag of the same name and draws over it, so every
-# build starts in an empty folder
-build/layout/alcent_array.gds: layout/alcent_array.tcl
+# build starts in an empty folder. The exports (buses, pins, MIM boxes and
+# outline for the macro script) are written beside the GDS.
+build/layout/alcent_array.gds: layout/alcent_array.tcl layout/alcent_lib.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../layout/alcent_array.tcl >magic.log 2>&1 || { cat magic.log; rm -f alcent_array.gds; exit 1; }
-	@test -s $@ && test -s build/layout/alcent_array.mag || { echo "no layout written"; exit 1; }
+	@test -s $@ && test -s build/layout/alcent_array.mag && test -s build/layout/alcent_array.exports \
+	  || { echo "no layout written"; exit 1; }
 
 # ----------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -122,6 +124,24 @@ doc/alcent_array.png: build/layout/alcent_array.gds layout/render_png.py
 
 model-record: all
 	python3 benches/model_table.py
+
+# ----------------------------------------------------------------------
+# Step deck
+# ----------------------------------------------------------------------
+
+# Three steps at one corner (make step-deck CORNER=ff_70C_1v98); signoff
+# also runs the bench at every corner, where no row reads it.
+# Vout, the inputs, the A and B lines and the gates of cells 5 to 7 are
+# written to step_nodes.txt beside the run log.
+CORNER    ?= tt_27C_1v80
+STEP_DECK := build/step_deck/$(CORNER)
+
+.PHONY: step-deck
+
+step-deck: all
+	$(SIGNOFF) sim $(CONFIG) step_nodes --corner $(CORNER) --out $(STEP_DECK)
+	@grep -E '^(settle_us|excursion_mv|overshoot_mv|gate[0-9]_us)_' \
+	  $(STEP_DECK)/spec/step_nodes/$(CORNER)/run.log
 
 # ----------------------------------------------------------------------
 # Sequencer bench and flow

@@ -13,13 +13,23 @@ xref  vref_lo vref_hi vpd ibias itest 0  bench_references
 * Test mode off
 xoff sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle vdd 0  bench_test_off
 
-* Spot sequence 1 2 3 4 5 6 7 6 5 4 3 2 1, 10 ms a position, 1 us edges
+* Spot sequence 1 2 3 4 5 6 7 6 5 4 5 4 3 2 3 4 3 2 1, 1 us edges. Every
+* position holds 10 ms on the way up. On the way down, 2 ms visits make
+* steps that follow a 2 ms dwell in both directions, and some dwells are
+* cut to 6 or 8 ms to keep the run at 130 ms.
 i1 in1 0 pwl(0 1n 10m 1n 10.001m 10p 120m 10p 120.001m 1n)
-i2 in2 0 pwl(0 10p 10m 10p 10.001m 1n 20m 1n 20.001m 10p 110m 10p 110.001m 1n 120m 1n 120.001m 10p)
-i3 in3 0 pwl(0 10p 20m 10p 20.001m 1n 30m 1n 30.001m 10p 100m 10p 100.001m 1n 110m 1n 110.001m 10p)
-i4 in4 0 pwl(0 10p 30m 10p 30.001m 1n 40m 1n 40.001m 10p 90m 10p 90.001m 1n 100m 1n 100.001m 10p)
-i5 in5 0 pwl(0 10p 40m 10p 40.001m 1n 50m 1n 50.001m 10p 80m 10p 80.001m 1n 90m 1n 90.001m 10p)
-i6 in6 0 pwl(0 10p 50m 10p 50.001m 1n 60m 1n 60.001m 10p 70m 10p 70.001m 1n 80m 1n 80.001m 10p)
+i2 in2 0 pwl(0 10p 10m 10p 10.001m 1n 20m 1n 20.001m 10p 106m 10p 106.001m
++ 1n 108m 1n 108.001m 10p 114m 10p 114.001m 1n 120m 1n 120.001m 10p)
+i3 in3 0 pwl(0 10p 20m 10p 20.001m 1n 30m 1n 30.001m 10p 100m 10p 100.001m
++ 1n 106m 1n 106.001m 10p 108m 10p 108.001m 1n 110m 1n 110.001m 10p 112m 10p
++ 112.001m 1n 114m 1n 114.001m 10p)
+i4 in4 0 pwl(0 10p 30m 10p 30.001m 1n 40m 1n 40.001m 10p 82m 10p 82.001m 1n
++ 84m 1n 84.001m 10p 92m 10p 92.001m 1n 100m 1n 100.001m 10p 110m 10p
++ 110.001m 1n 112m 1n 112.001m 10p)
+i5 in5 0 pwl(0 10p 40m 10p 40.001m 1n 50m 1n 50.001m 10p 80m 10p 80.001m 1n
++ 82m 1n 82.001m 10p 84m 10p 84.001m 1n 92m 1n 92.001m 10p)
+i6 in6 0 pwl(0 10p 50m 10p 50.001m 1n 60m 1n 60.001m 10p 70m 10p 70.001m 1n
++ 80m 1n 80.001m 10p)
 i7 in7 0 pwl(0 10p 60m 10p 60.001m 1n 70m 1n 70.001m 10p)
 cpd1 in1 0 0.5p
 cpd2 in2 0 0.5p
@@ -41,6 +51,9 @@ set wr_singlescale
 set wr_vecnames
 wrdata tracking_vout.txt v(vout)
 
+* Dwell of each position in ms, in the order of the spot sequence
+compose dwell_ms values 10 10 10 10 10 10 10 10 2 2 8 8 6 2 2 2 2 6 10
+
 set vprev = 0
 set sprev = 0
 let settle_worst = 0
@@ -48,10 +61,12 @@ let excursion_worst = 0
 let overshoot_worst = 0
 let psum = 0.355 + 0.370 + 0.385 + 0.400 + 0.415 + 0.430 + 0.445
 let idx = 0
+let tstart = 0
 
-foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
-  let tend = (idx + 1) * 10e-3 - 20e-6
-  let tstep = idx * 10e-3
+foreach spot 1 2 3 4 5 6 7 6 5 4 5 4 3 2 3 4 3 2 1
+  let dwell = dwell_ms[idx] * 1e-3
+  let tstep = tstart
+  let tend = tstart + dwell - 20e-6
   let vo = -1
   meas tran vo find v(vout) at=$&tend
   if vo < 0
@@ -59,7 +74,8 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
     let vo = 1e3
   end
 
-  * Settled error at the end of the dwell
+  * Settled error at the end of the dwell. A 2 ms dwell is too short to
+  * count as settled for the error rows, so it prints under its own name.
   let pk = 0.355 + ($spot - 1) * 0.015
   let ideal = (10e-12 * (psum - pk) + 1e-9 * pk) / (6 * 10e-12 + 1e-9)
   let err = abs(vo - ideal) * 1e3
@@ -67,8 +83,20 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
   let ideal_mv = ideal * 1e3
   echo "vout_mv = $&vo_mv"
   echo "ideal_mv = $&ideal_mv"
-  echo "error_mv = $&err"
+  if dwell > 5e-3
+    echo "error_mv = $&err"
+  else
+    echo "error_short_mv = $&err"
+  end
   echo "position $spot: vout $&vo_mv mV, ideal $&ideal_mv mV, error $&err mV"
+
+  * Step name, marked when the step leaves a 2 ms dwell
+  set step = "{$sprev}to{$spot}"
+  if idx > 0
+    if dwell_ms[idx - 1] < 5
+      set step = "{$step}_after2ms"
+    end
+  end
 
   * 10-90 % time of the step into this position
   if idx > 0
@@ -84,17 +112,17 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
     let band = 1e-3
     let hold = 1e-3
     source benches/measure/settle_time.ctl
-    echo "settle_us_{$sprev}to{$spot} = $&settle"
+    echo "settle_us_$step = $&settle"
     if settle > settle_worst
       let settle_worst = settle
     end
   end
 
-  * Wrong-way move and overshoot from the step instant
+  * Wrong-way move and overshoot
   if idx > 0
     source benches/measure/step_response.ctl
-    echo "excursion_mv_{$sprev}to{$spot} = $&excursion"
-    echo "overshoot_mv_{$sprev}to{$spot} = $&overshoot"
+    echo "excursion_mv_$step = $&excursion"
+    echo "overshoot_mv_$step = $&overshoot"
     if excursion > excursion_worst
       let excursion_worst = excursion
     end
@@ -105,6 +133,7 @@ foreach spot 1 2 3 4 5 6 7 6 5 4 3 2 1
 
   set vprev = $&vo
   set sprev = $spot
+  let tstart = tstart + dwell
   let idx = idx + 1
 end
 echo "settle_us = $&settle_worst"
