@@ -32,21 +32,11 @@ node carried the gates of its current copies. Both stay open in
 
 ## Attempts on the remaining settling
 
-From the same private step deck as the wrong-way swing (whole core,
-schematic leaves, 10 ms a position, tt_27C_1v80), step 6 to 7 and back:
-
-1. The assist as built (tail 12 units, trip at two thirds of the tail):
-   245 and 326 us.
-2. A larger tail or a lower trip point: 16 units, 224 and 264 us; 24
-   units with the trip at 7/12 of the tail, 200 and 204 us. The lower trip
-   point sits 12 mV from balance, 3.4 sigma of the detector pair's offset,
-   so an assist could stay on at balance in a mismatch draw. Not taken.
-3. A pull-up assist for the cell that goes bright (see the wrong-way swing
-   note): 107 to 199 us, with up to 4.4 mV of overshoot and 4 to 11 nA
-   more supply. Not taken.
-
-On the extracted array the trip also comes late when the input of the
-cell that goes dark starts below vpd, which it does after a bright dwell
-shorter than about 6 ms, and the dumped gate charge lifts the clamp line,
-whose 0.5 nA bias then returns it in some 100 us. A fourfold clamp bias
-made no difference in the step deck, because the trip came first.
+The three attempts are those of `doc/failures/step_wrong_way_swing.md`,
+from the committed step deck, where the settling figures are tabled. The
+best, every nbias current four times (bias diode 8 units), settles the
+three steps in 166 to 297 us at ff_70C_1v98 and 222 to 294 us at
+tt_27C_1v80, still above 150 us, and would take the input loop's crossing
+up fourfold. The slowest step is the one out of a 2 ms dwell into a cell
+that went dark, whose assist trips late because its input starts below
+vpd.

@@ -27,33 +27,41 @@ the steps toward an end input. While both lit cells are weak, the six
 dark inputs pull the centroid toward the middle. That part is the late arrival
 of the cell that goes bright, and stays open in `signoff/pending`.
 
-## Attempts on the remaining swing
+## Attempts from the committed step deck
 
-The figures below come from a private step deck of the whole core (spot
-stepped 6 to 7 and back, or 1 to 2 and back, 6 or 10 ms a position), run
-with ngspice on the schematic leaves and, where marked, on the extraction
-of the drawn array. They are not signoff runs.
+Each attempt below ran `make step-deck` (benches/step_nodes.sp: spot on 6,
+then 7, 6 and 5 after 2 ms dwells, on the extracted array) at the corner
+named, with the one change named applied to a copy of this revision. The
+figures are the deck's printed settle_us, excursion_mv and overshoot_mv for
+the steps 6 to 7, 7 to 6 and 6 to 5. Earlier attempts that came from a step
+deck outside the project are dropped, because they cannot be repeated.
 
-1. Charge return alone, C2 swept from 18 to 30 um on the extracted array
-   at tt_27C_1v80: a larger C2 removes the wrong-way move of steps up
-   (6 to 7: 7.4 mV at 22.5 um, 0.75 mV at 30 um) and creates one on steps
-   down (2 to 1: 0 mV at 22.5 um, 8.6 mV at 30 um). No value holds both
-   under 1 mV; at 25.5 um the worst over the three corners is about 5 mV
-   (ss_0C_1v62 2 to 1, ff_70C_1v98 6 to 7). With an ideal mirror the same
-   steps still move 3 to 4 mV, which is the pull of the six dark inputs
-   while both lit cells are weak.
-2. A pull-up assist for the cell that goes bright, built like the dark one
-   with a switch and a current-limited source (schematic array, tail of 24
-   or 48 units): it came on 40 to 50 us after the step, the wrong-way move
-   of 6 to 7 stayed at 3.7 to 4.2 mV, the overshoot rose to 2.1 to 4.4 mV,
-   and the supply rose by 4 to 11 nA.
-3. The same pull-up in current mode, a diode and 20 copy units on the trip
-   node: the copies' gates slowed the trip node to 50 to 120 us, and the
-   wrong-way move stayed near 3 mV.
+| Change | Corner | Settling (us) | Wrong-way move (mV) |
+|---|---|---|---|
+| none (this revision) | tt_27C_1v80 | 296, 385, 497 | 2.79, 2.30, 0.82 |
+| none (this revision) | ff_70C_1v98 | 314, 397, 524 | 5.80, 3.44, 1.20 |
+| 1. bias diode 16 units, not 32 (every nbias current doubled, pbias kept) | tt_27C_1v80 | 252, 419, 470 | 2.80, 1.51, 0.88 |
+| 1. the same | ff_70C_1v98 | 260, 429, 485 | 5.80, 2.37, 1.29 |
+| 2. C1 on outb 8 x 8 um, not 12 x 12 um (a faster integrator) | tt_27C_1v80 | 293, 382, 494 | 2.99, 2.84, 1.04 |
+| 2. the same | ff_70C_1v98 | 311, 394, 521 | 6.17, 4.09, 1.53 |
+| 3. bias diode 8 units (every nbias current four times) | tt_27C_1v80 | 222, 294, 238 | 2.80, 1.08, 0.94 |
+| 3. the same | ff_70C_1v98 | 166, 297, 244 | 5.81, 1.68, 1.36 |
+
+The overshoot stayed under 0.1 mV in every run.
+
+Four times the op-amp and assist currents shortened the settling by half
+and left the wrong-way move of 6 to 7 where it was (2.80 and 5.81 mV),
+so the move is not the op-amp's slew. It is set by the input of the cell
+that goes bright, which must fall about 140 mV at its own photocurrent
+before its follower carries the new current; a faster integrator only
+follows the dip more closely. Attempt 3 would also take the input loop's
+crossing up fourfold, which its margin at 10 pA cannot carry, and was not
+run further.
 
 A cell that goes dark loses its current within 20 to 50 us by itself,
 because its input rises and its follower's source follows, while a cell
 that goes bright needs either 70 to 100 us of photocurrent or about 14 nA
 on its follower gate within 10 us. A detector whose output sits at a rail
-at balance and runs on a sub-nanoampere tail cannot give that, so the row
-stays open with its best figure.
+at balance and runs on a sub-nanoampere tail cannot give that
+(`doc/failures/detector_speed_offset.md`), so the row stays open with its
+best figure.
