@@ -2,121 +2,7 @@
 # alcent_array.tcl: drawn input cell and seven-cell array
 # ----------------------------------------------------------------------
 
-# ----------------------------------------------------------------------
-# Drawing primitives (um)
-# ----------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc pad {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    pad metal1 $x $y 0.4
-    pad via1 $x $y 0.26
-    pad metal2 $x $y 0.4
-}
-
-proc via2 {x y} {
-    pad metal2 $x $y 0.4
-    pad via2 $x $y 0.28
-    pad metal3 $x $y 0.5
-}
-
-proc via12 {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc via3 {x y} {
-    pad metal3 $x $y 0.5
-    pad via3 $x $y 0.32
-    pad metal4 $x $y 0.5
-}
-
-# Substrate or well tap, on li and, unless told otherwise, metal1
-proc tap {diff x1 y1 x2 y2 {metal1 1}} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect ${diff}cont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect locali $x1 $y1 $x2 $y2
-    if {$metal1} {
-        rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-        rect metal1 $x1 $y1 $x2 $y2
-    }
-}
-
-proc ptap {x1 y1 x2 y2} { tap psubdiff $x1 $y1 $x2 $y2 }
-proc ntap {x1 y1 x2 y2} { tap nsubdiff $x1 $y1 $x2 $y2 }
-
-# An n-tap joined on li alone, for places that metal1 wires cross
-proc ntap_li {x1 y1 x2 y2} { tap nsubdiff $x1 $y1 $x2 $y2 0 }
-
-# ----------------------------------------------------------------------
-# Devices from the kit generators
-# ----------------------------------------------------------------------
-
-# One generated cell per size, placed with its origin at (x, y); orient 90
-# turns the gate contact from the top to the right. The devices carry no
-# guard ring, because each block draws one well and its own tap strips.
-array set device_cells {}
-
-proc device {name type width length x y {orient 0} {fingers 1}} {
-    global device_cells
-    set key $type/$width/$length/$fingers
-    if {![info exists device_cells($key)]} {
-        set device_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w $width l $length nf $fingers m 1 guard 0 botc 0]
-    }
-    place $device_cells($key) $name $x $y $orient
-}
-
-# Magic only prints a message when getcell cannot place a cell, so a
-# missing instance is raised here
-proc place {cell name x y {orient 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0
-    identify $name
-    if {[instance list exists $name] eq ""} {
-        error "cell $cell was not placed as $name"
-    }
-}
-
-# Terminal places of an unturned device at (x, y), from the generator's
-# geometry with guard 0 and botc 0: source and drain strips left and right,
-# gate strip on top
-proc shift_of {type} {
-    if {[string match pfet* $type]} { return 0.18 } else { return 0.155 }
-}
-
-proc strip_x {x length side} {
-    return [expr {$x + $side * ($length / 2.0 + 0.145)}]
-}
-
-proc diff_top {type width y} {
-    return [expr {$y + $width / 2.0 - [shift_of $type]}]
-}
-
-proc gate_y {type width y} {
-    set offset [expr {[string match pfet* $type] ? 0.32 : 0.275}]
-    return [expr {[diff_top $type $width $y] + $offset}]
-}
+source [file join [file dirname [file normalize [info script]]] alcent_lib.tcl]
 
 # ----------------------------------------------------------------------
 # Cell floorplan (um)
@@ -140,24 +26,35 @@ set buses {
 }
 foreach {name centre width} $buses { set bus_y($name) $centre }
 
+# Metal1 rails along the south and north edges: name, centre, width
+set rails {
+    vss    0.5    1.0
+    vdd    126.4  1.4
+}
+
 # Vertical metal3 tracks of the pair block
 array set track_x {
     tail 1.855  mida 12.8  midb 13.8  outa 23.0  outb 25.0
     pos  31.0   fb   32.0  vdd  34.0  vss  36.0
 }
 
-# Vertical metal3 tracks above the buses: the select at the far margin
-# behind a vpd track, the per-cell pins and the bias feeds
+# Vertical metal3 tracks above the buses: the per-cell pins, the bias
+# feeds and a vpd track at the east margin
 array set upper_x {
     vdd    0.6    in     10.8   sense  11.8   strap  12.85
     vpd    19.9   mir    23.745 out    28.945 nbias  30.7
-    clamp  35.2   gate   37.4   shield 38.75  sel    39.55
-    inj    8.5
+    clamp  35.2   gate   37.4   shield 38.75  inj    8.5
 }
 
 # Metal2 lanes between the vss bus and the NMOS row
 set sel_lane 84.75
 set vpd_lane 85.45
+
+# The select leaves its lane southward on a metal3 track at the east
+# margin, past the pair block to the divider edge, so that it never runs
+# beside in, sense or the follower gate. The vdd track of the next cell
+# runs the full height and screens it from that cell's tail track.
+set sel_x 39.55
 
 # Upper n-well from this height to the top of the cell
 set well_bottom 103.3
@@ -256,58 +153,64 @@ proc draw_buses {} {
     }
 }
 
-# Gate strip of a device turned by 180 degrees (contact at the bottom)
-proc gate_y_down {type width y} {
-    return [expr {2 * $y - [gate_y $type $width $y]}]
-}
-
-# Dummy of one finger: gate strip joined to both source and drain strips
-proc tie_dummy {type width length x y} {
-    set left  [strip_x $x $length -1]
-    set right [strip_x $x $length 1]
-    set top   [diff_top $type $width $y]
-    set gy    [gate_y $type $width $y]
-    rect metal1 [expr {$left - 0.115}] [expr {$top - 0.22}] [expr {$left + 0.45}] [expr {$gy + 0.115}]
-    rect metal1 [expr {$right - 0.45}] [expr {$top - 0.22}] [expr {$right + 0.115}] [expr {$gy + 0.115}]
+proc draw_rails {} {
+    global rails pitch
+    foreach {name centre width} $rails {
+        set half [expr {$width / 2.0}]
+        rect metal1 0 [expr {$centre - $half}] $pitch [expr {$centre + $half}]
+    }
 }
 
 # ----------------------------------------------------------------------
-# Follower: 1:5 PMOS mirror D M3 M4 M2 M5 M6 M7 D in the upper well,
-# NMOS Mf below it
+# Follower: 1:5 PMOS mirror in the upper well, NMOS Mf below it
 # ----------------------------------------------------------------------
 
+# Mirror slots from the bottom, between two end dummies: outputs at 1 2 3
+# 6 8 and the diode M2 at 4, their common centroid, with dummies at 5 and 7
 proc draw_follower {} {
     global track_x upper_x well_bottom
     set x 7.5
     set left  [strip_x $x 3 -1]
     set right [strip_x $x 3 1]
-    set roles {dummy tail tail diode tail tail tail dummy}
+    set roles {dummy tail tail tail diode dummy tail dummy tail dummy}
+    set row_pitch 1.9
     set row0 [expr {$well_bottom + 3.7}]
-    for {set j 0} {$j < 8} {incr j} {
-        set y [expr {$row0 + 2.0 * $j}]
+    set tails {}
+    set gates {}
+    for {set j 0} {$j < [llength $roles]} {incr j} {
+        set y [expr {$row0 + $row_pitch * $j}]
         set gy [gate_y pfet 1 $y]
         device xmirror$j pfet_01v8 1 3 $x $y
         # sources on the vdd line at the right
         rect metal1 [expr {$right - 0.115}] [expr {$y - 0.4}] 12.0 $y
-        switch [lindex $roles $j] {
+        set role [lindex $roles $j]
+        switch $role {
             dummy {
                 tie_dummy pfet 1 3 $x $y
+                continue
             }
             tail {
                 rect metal1 3.0 [expr {$y - 0.4}] [expr {$left + 0.115}] $y
+                lappend tails $y
             }
             diode {
                 rect metal1 [expr {$left - 0.115}] [expr {$y - 0.4}] [expr {$x + 0.2}] $y
+                via1 $x [expr {$y - 0.2}]
                 set diode_gate $gy
             }
         }
+        via1 $x $gy
+        lappend gates $gy
     }
-    set first [expr {$row0 + 2.0}]
-    set last  [expr {$row0 + 12.0}]
+    set last_row [expr {$row0 + $row_pitch * ([llength $roles] - 1)}]
+    set first [lindex $tails 0]
+    set last  [lindex $tails end]
     vwire metal1 3.2 [expr {$first - 0.2}] [expr {$last - 0.2}] 0.4
-    rect metal1 11.6 [expr {$well_bottom + 0.5}] 12.0 [expr {$row0 + 15.0}]
-    rect metal1 [expr {$x - 0.2}] [expr {[gate_y pfet 1 $first] - 0.115}] \
-        [expr {$x + 0.2}] [expr {[gate_y pfet 1 $last] + 0.115}]
+    rect metal1 11.6 [expr {$well_bottom + 0.5}] 12.0 $last_row
+
+    # Gates joined on metal2, which passes over the inner dummies, whose
+    # gates are on vdd
+    vwire metal2 $x [lindex $gates 0] [lindex $gates end] 0.3
 
     # tail from the pair track
     set tail_y [expr {$first - 0.2}]
@@ -325,7 +228,6 @@ proc draw_follower {} {
     hwire metal2 $nleft 5.5 $drain_y 0.3
     vwire metal2 5.5 $drain_y $diode_gate 0.3
     hwire metal2 5.5 $x $diode_gate 0.3
-    via1 $x $diode_gate
     rect metal1 11.8 [expr {[gate_y nfet 0.42 $follower_y] - 0.115}] 12.2 89.4
     via1 12.0 89.2
 }
@@ -621,18 +523,18 @@ proc draw_assist {} {
 # ----------------------------------------------------------------------
 
 proc draw_cell {} {
-    global bus_y track_x upper_x pitch cell_height well_bottom sel_lane vpd_lane
+    global bus_y track_x upper_x pitch cell_height well_bottom sel_lane vpd_lane sel_x
     draw_buses
     draw_pair
     draw_follower
     draw_switch
     draw_opamp
     draw_assist
+    draw_rails
 
-    # substrate taps: bottom rail, and under the lanes for the NMOS rows;
+    # substrate taps: south edge, and under the lanes for the NMOS rows;
     # the tap leaves a gap for the switch gate
     ptap 0.3 0.2 [expr {$pitch - 0.3}] 0.8
-    rect metal1 0 0 $pitch 1.0
     vwire metal3 $track_x(vss) 0.5 $bus_y(vss) 0.4
     via12 $track_x(vss) 0.5
     via2 $track_x(vss) $bus_y(shield)
@@ -646,29 +548,30 @@ proc draw_cell {} {
         pad via1 $x $bus_y(vss) 0.26
     }
 
-    # select and vpd lanes
-    hwire metal2 10.0 $upper_x(sel) $sel_lane 0.3
-    via2 $upper_x(sel) $sel_lane
+    # select lane, then south to the cell edge
+    hwire metal2 10.0 $sel_x $sel_lane 0.3
+    via2 $sel_x $sel_lane
+    rect metal3 [expr {$sel_x - 0.2}] 0 [expr {$sel_x + 0.2}] [expr {$sel_lane + 0.2}]
+
+    # vpd lane
     hwire metal2 1.5 $upper_x(shield) $vpd_lane 0.3
     via2 $upper_x(shield) $vpd_lane
     via2 $upper_x(shield) $bus_y(vpd)
 
-    # upper n-well with its taps and vdd rail, strapped to the vdd bus
+    # upper n-well with its taps, strapped to the vdd bus
     rect nwell 0 $well_bottom $pitch $cell_height
     ntap 0.5 [expr {$well_bottom + 0.4}] [expr {$pitch - 0.5}] [expr {$well_bottom + 1.0}]
     ntap_li 12.6 [expr {$well_bottom + 0.4}] 13.2 [expr {$cell_height - 1.0}]
     ntap 0.5 [expr {$cell_height - 1.6}] [expr {$pitch - 0.5}] [expr {$cell_height - 1.0}]
-    rect metal1 0 [expr {$cell_height - 1.8}] $pitch [expr {$cell_height - 0.4}]
     rect metal1 11.6 [expr {$well_bottom + 0.5}] 12.0 [expr {$cell_height - 1.0}]
-    vwire metal3 $upper_x(vdd) $bus_y(vdd) [expr {$cell_height - 1.1}] 0.8
+    vwire metal3 $upper_x(vdd) 0.5 [expr {$cell_height - 1.1}] 0.8
     via2 $upper_x(vdd) $bus_y(vdd)
     via12 $upper_x(vdd) [expr {$cell_height - 1.1}]
 
-    # per-cell pins at the top edge, the select behind the vpd track
+    # in and sense to the top edge, a vpd track at the east margin
     vwire metal3 $upper_x(in) 86.8 [expr {$cell_height - 0.2}] 0.4
     vwire metal3 $upper_x(sense) 91.0 [expr {$cell_height - 0.2}] 0.4
     vwire metal3 $upper_x(shield) $bus_y(vpd) [expr {$cell_height - 0.2}] 0.4
-    vwire metal3 $upper_x(sel) $sel_lane [expr {$cell_height - 0.2}] 0.4
 }
 
 # ----------------------------------------------------------------------
@@ -858,13 +761,6 @@ proc alcent_divider_strip {pitch tapx} {
 # each end
 # ----------------------------------------------------------------------
 
-proc top_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
 # End strip of width 14 um: both wells carried on, with a column of
 # shorted lower-pair fingers, joined on metal1 to the taps of the end cell
 proc draw_end_strip {x0 side} {
@@ -907,30 +803,40 @@ proc draw_end_strip {x0 side} {
     }
 }
 
+# Leaves the exports in array_exports, a dict of kind, name and values in
+# um: outline (x1 y1 x2 y2 on a 0.5 um grid), bus and rail (layer, centre,
+# width), pin (layer, x, y) and mim (x1 y1 x2 y2 of each cell's C1)
 proc draw_array {} {
-    global pitch tapx buses cell_height upper_x
+    global pitch tapx buses rails cell_height upper_x sel_x pins array_exports
 
     load alcent_cell
     draw_cell
+    set cap_box [instance_box xc1]
 
     set pads [alcent_divider_strip $pitch $tapx]
 
     load alcent_array
+    set pins [dict create]
     for {set k 1} {$k <= 7} {incr k} {
         place alcent_cell x$k [expr {($k - 1) * $pitch}] 0
     }
     place alcent_divider xdiv 0 0
+    set south [lindex [instance_box xdiv] 1]
     draw_end_strip -14.0 left
     draw_end_strip [expr {7 * $pitch}] right
 
-    # ports, each on a piece of metal of the top cell
+    # ports, each on a piece of metal of the top cell: in and sense at the
+    # north edge, the selects carried over the divider to the south edge
     for {set k 1} {$k <= 7} {incr k} {
         set x0 [expr {($k - 1) * $pitch}]
-        foreach name {sel in sense} {
+        foreach name {in sense} {
             set x [expr {$x0 + $upper_x($name)}]
             top_label $name$k metal3 [expr {$x - 0.2}] [expr {$cell_height - 0.6}] \
                 [expr {$x + 0.2}] $cell_height
         }
+        set x [expr {$x0 + $sel_x}]
+        rect metal3 [expr {$x - 0.2}] $south [expr {$x + 0.2}] 0
+        top_label sel$k metal3 [expr {$x - 0.2}] $south [expr {$x + 0.2}] [expr {$south + 0.6}]
     }
     foreach {name centre width} $buses {
         if {$name eq "shield"} { continue }
@@ -940,20 +846,46 @@ proc draw_array {} {
     foreach name {lo hi} {
         top_label $name metal2 {*}[dict get $pads $name]
     }
+
+    # exports for the macro script
+    set array_exports [dict create]
+    dict set array_exports outline alcent_array [round_out [gds_box alcent_array] 0.5]
+    foreach {name centre width} $buses {
+        dict set array_exports bus $name [list metal2 [um_format $centre] [um_format $width]]
+    }
+    foreach {name centre width} $rails {
+        dict set array_exports rail $name [list metal1 [um_format $centre] [um_format $width]]
+    }
+    dict set array_exports pin $pins
+    lassign $cap_box x1 y1 x2 y2
+    for {set k 1} {$k <= 7} {incr k} {
+        set x0 [expr {($k - 1) * $pitch}]
+        dict set array_exports mim x$k [lmap value [list [expr {$x0 + $x1}] $y1 \
+            [expr {$x0 + $x2}] $y2] {um_format $value}]
+    }
 }
 
 # ----------------------------------------------------------------------
 # Build, in the current folder
 # ----------------------------------------------------------------------
 
-if {[catch {
-    draw_array
-    load alcent_array
-    select top cell
-    writeall force
-    gds write alcent_array.gds
-} problem]} {
-    puts stderr "alcent_array.tcl: $problem"
-    exit 1
+# A macro script sets array_build to 0 before it sources this file, and
+# then calls draw_array itself
+if {![info exists array_build]} {
+    set array_build 1
 }
-quit -noprompt
+
+if {$array_build} {
+    if {[catch {
+        draw_array
+        load alcent_array
+        select top cell
+        writeall force
+        gds write alcent_array.gds
+        write_exports alcent_array.exports $array_exports
+    } problem]} {
+        puts stderr "alcent_array.tcl: $problem"
+        exit 1
+    }
+    quit -noprompt
+}
