@@ -420,13 +420,15 @@ def settle_table() -> list[str]:
         elif steps != names:
             raise DatasheetError(f"tracking at {corner} printed other steps")
         found[corner] = {name: one(log, name, f"tracking at {corner}") for name in steps}
-    if not names or len(names) != 12:
-        raise DatasheetError("tracking printed no settling time for each of its 12 steps")
+    if not names or len(names) != len(TRACKING_ORDER) - 1:
+        raise DatasheetError(f"tracking printed no settling time for each of its "
+                             f"{len(TRACKING_ORDER) - 1} steps")
     lines = ["| Step | " + " | ".join(f"{corner} (us)" for corner in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
     for name in names:
-        start, end = name.removeprefix("settle_us_").split("to")
-        lines.append(f"| {start} to {end} | "
+        start, end = name.removeprefix("settle_us_").removesuffix("_after2ms").split("to")
+        after = " (after 2 ms)" if name.endswith("_after2ms") else ""
+        lines.append(f"| {start} to {end}{after} | "
                      + " | ".join(number(found[corner][name]) for corner in CORNERS) + " |")
     return lines
 
@@ -658,6 +660,21 @@ def plot_transfer(sweeps: dict[str, list[float]]) -> pathlib.Path:
                 "the model and centroid runs in build/datasheet")
 
 
+# Spot sequence and dwells of benches/tracking.sp
+TRACKING_ORDER    = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 5, 4, 3, 2, 3, 4, 3, 2, 1]
+TRACKING_DWELL_MS = [10, 10, 10, 10, 10, 10, 10, 10, 2, 2, 8, 8, 6, 2, 2, 2, 2, 6, 10]
+
+
+def tracking_steps() -> list[str]:
+    names = []
+    for k in range(1, len(TRACKING_ORDER)):
+        name = f"settle_us_{TRACKING_ORDER[k - 1]}to{TRACKING_ORDER[k]}"
+        if TRACKING_DWELL_MS[k - 1] < 5:
+            name += "_after2ms"
+        names.append(name)
+    return names
+
+
 def slowest_step() -> str:
     slowest, name = -1.0, ""
     for corner in CORNERS:
@@ -673,9 +690,9 @@ def plot_step() -> pathlib.Path:
     import numpy
     fig, (whole, zoom) = figure(1, 2)
     name = slowest_step()
-    start, end = (int(value) for value in name.removeprefix("settle_us_").split("to"))
-    order = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 3, 2, 1]
-    index = next(i for i in range(1, len(order)) if order[i - 1] == start and order[i] == end)
+    start, end = (int(value) for value in
+                  name.removeprefix("settle_us_").removesuffix("_after2ms").split("to"))
+    index = tracking_steps().index(name) + 1
     for corner in CORNERS:
         data = data_file("tracking", corner, "tracking_vout.txt")
         time, vout = data[:, 0], data[:, 1]
@@ -683,15 +700,16 @@ def plot_step() -> pathlib.Path:
         keep = slice(None, None, max(1, len(time) // 4000))
         whole.plot(time[keep] * 1e3, vout[keep] * 1e3, color=colour, label=corner)
 
-        step_at = index * 10e-3
-        final = series(logged("tracking", corner), "vout_mv", 13, f"tracking at {corner}")[index]
+        step_at = sum(TRACKING_DWELL_MS[:index]) * 1e-3
+        final = series(logged("tracking", corner), "vout_mv", len(TRACKING_ORDER),
+                       f"tracking at {corner}")[index]
         inside = (time >= step_at - 50e-6) & (time <= step_at + 1.2e-3)
         zoom.plot((time[inside] - step_at) * 1e6, vout[inside] * 1e3 - final, color=colour,
                   label=f"{corner}, {number(one(logged('tracking', corner), name, corner))} us")
     zoom.axhspan(-1, 1, color="0.85", zorder=0, label="1 mV band")
     whole.set_xlabel("time (ms)")
     whole.set_ylabel("Vout (mV)")
-    whole.set_title("spot 1 to 7 and back, 10 ms a position")
+    whole.set_title("spot 1 to 7 and back, with 2 ms visits")
     whole.legend(loc="lower center")
     zoom.set_xlabel("time after the step (us)")
     zoom.set_ylabel("Vout - end of dwell (mV)")
@@ -843,7 +861,7 @@ def generated_part(images: list[pathlib.Path]) -> list[str]:
         *supply_table(),
         "",
         "The table below gives the time for Vout to stay within 1 mV of its end-of-dwell value"
-        " after each step of the tracking run (spot 1 to 7 and back, 10 ms a position,"
+        " after each step of the tracking run (spot 1 to 7 and back with 2 ms visits, 10 ms before most steps,"
         f" {netlist_of('tracking', TYPICAL)}). The strobe period for 1 mV must exceed the"
         " slowest step.",
         "",

@@ -377,8 +377,130 @@ the array extracted, unless a row says otherwise.
      - output_phase_margin and output_phase_margin_10na (output_loop);
        the time constant is in ``signoff/pending``
 
-8. Planted faults
-=================
+8. Review after the first step work
+===================================
+
+Each case below was found on the landed revision with the tracking runs at
+three corners, a step run that saved the internal nodes, balance runs with
+mismatch draws and the extracted array. Where the fix is the two-way gate
+assist, the case stays open with that assist in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - At ff_70C_1v98 and ss_0C_1v62, in one mismatch draw in 26, the
+       assist of a dark cell stays on at balance: the shared clamp line
+       holds its follower at about 15 pA, above the 10 pA dark current.
+     - High
+     - Not built yet. The two-way assist stops its pull-down at a floor
+       of 0.5 to 1 times the dark current and shares no line between
+       cells.
+     - Open (``signoff/pending``, two_way_assist); a row on the assists
+       at balance comes with the assist
+   * - Y2
+     - The assist's trip node swings 1.2 V on about 125 pA and acts 250 to
+       500 us after the step, after the 1 mV point.
+     - High
+     - Not built yet. A regenerative detector that decides within 10 us.
+       A detector of the dead band and offset asked for was not found at
+       0.5 nA a cell (``doc/failures/detector_speed_offset.md``).
+     - settle_time and step_excursion, both open
+   * - Y3
+     - Settling after a 6 ms dwell takes 451 to 461 us, against 257 to
+       362 us after 10 ms.
+     - Medium
+     - tracking also steps after a 2 ms dwell, and settle_us covers
+       those steps.
+     - settle_time (tracking)
+   * - Y4
+     - Reversals of up to 4.2 mV in the middle of a step are not counted.
+     - Medium
+     - step_excursion takes every move against the step's direction from
+       the running extreme, with a known-answer case of a mid-step
+       reversal.
+     - step_excursion; ``make check-measure``
+   * - Y5
+     - trip_k couples 0.52 fF into sense_k, about 1.8 mV a trip edge.
+     - Medium
+     - Not built yet. The detector's input gate is contacted from the end
+       away from its drain in the redrawn cell.
+     - Open with the two-way assist
+   * - Y9
+     - The attempts behind the pending step rows came from a step deck
+       that was not in the project.
+     - Medium
+     - The internal-node step deck is ``benches/step_nodes.sp``, run by
+       ``make step-deck``. The recorded attempts name it, the corner and
+       the change.
+     - ``doc/failures/step_wrong_way_swing.md``,
+       ``doc/failures/dark_cell_tail.md``
+   * - Y10
+     - The aggregator fault reran tracking_typical for 286 s.
+     - Low
+     - The fault is aimed at centroid_error, a static bench.
+     - Planted faults below
+
+9. Review of the two-way gate assist plan
+=========================================
+
+These cases were worked by hand from the plan's values before the assist
+was designed. The assist is not built, so none of them is covered by a run
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A one-rate pull-up of 3 to 5 nA overruns the gate by 30 to 50 mV
+       at release, so the input settles near the upper band edge and the
+       two directions chatter.
+     - High
+     - A two-rate pull-up, with the gate's overrun at release under
+       (band - 3.6 sigma) / kappa.
+     - Open: step_overshoot and step_excursion with the assist; the
+       100 pA step bench comes with it
+   * - Z2
+     - The dark-going input passes +30 mV only after 31 to 33 us, and a
+       linear detector at 0.5 nA decides in about 25 us.
+     - High
+     - A regenerative trip on a band of about 15 mV, with a 40 us dead
+       time in the budget.
+     - Open: a one-cell ramp bench of the assist comes with it
+   * - Z3
+     - A tenfold drop of light in place drives the lit cell to the floor.
+     - High
+     - The pull-down is a copy of the follower's own current.
+     - Open: tenfold steps in place on inputs 1 and 4
+   * - Z4
+     - A pull-up on a dark cell throws its input past the other band edge,
+       and the cell can cycle every few milliseconds.
+     - High
+     - A floor at 0.5 to 1 times the dark current, sourcing at least twice
+       the op-amp tail, and the slow rate on dark cells too.
+     - Open: the row on the assists at balance, from a transient with
+       mismatch draws
+   * - Z5
+     - A drive set for 1 nA outruns a dim or dark input.
+     - High
+     - No drive may move the gate faster than the input can follow at the
+       cell's own current.
+     - Open: the cases of Z1, Z3 and Z4
+
+10. Planted faults
+==================
 
 Each fault is a patch in ``tests/faults/`` that the sign-off applies to a
 copy of the project, and must turn the row named below from met to failed.
@@ -404,7 +526,7 @@ copy of the project, and must turn the row named below from met to failed.
      - phase_margin
    * - aggregator_width
      - The aggregator's lower output device 15 um wide instead of 12 um.
-     - tracking_typical
+     - centroid_error
    * - sequencer_idle
      - The sequencer's idle term also takes sel[6], so the strobe after
        position 7 leaves a state with neither a select nor idle.
