@@ -43,7 +43,7 @@ array set track_x {
 array set upper_x {
     vdd    0.6    in     10.8   sense  11.8   strap  12.85
     vpd    19.9   mir    23.745 out    28.945 nbias  30.7
-    clamp  35.2   gate   37.4   shield 38.75  inj    8.5
+    clamp  35.2   shield 38.75  inj    8.5
 }
 
 # Metal2 lanes between the vss bus and the NMOS row
@@ -317,9 +317,8 @@ proc draw_opamp {} {
     via2 $upper_x(sense) 91.0
     hwire metal2 $upper_x(sense) 32.4 91.0 0.3
 
-    # out to the follower gate and on to the assist well
-    hwire metal2 12.0 $upper_x(gate) 89.2 0.3
-    via2 $upper_x(gate) 89.2
+    # out to the follower gate
+    hwire metal2 12.0 $upper_x(out) 89.2 0.3
 
     # loads: sources on the vdd line at the left, M3 a diode
     set load_x 20.0
@@ -429,11 +428,16 @@ proc draw_assist {} {
     set ref_line [expr {$row_y(3) - 0.15}]
     hwire metal2 [lindex $drains(3) 0] 31.5 $ref_line 0.3
 
-    # M1 (sense) and M2 (vpd) side by side, sources on the left
-    set assist_y 97.0
-    device xassist1 nfet_01v8 4 1 $assist1_x $assist_y
-    device xassist2 nfet_01v8 4 1 $assist2_x $assist_y
-    set assist_gate [gate_y nfet 4 $assist_y]
+    # M1 (sense) and M2 (vpd) side by side, sources on the left, both
+    # turned: the gates are contacted at the bottom, away from the trip
+    # exit at the top of the M1 drain, so that sense never runs beside trip.
+    # The drains carry metal1 on their top fifth only (viadrn +20), which
+    # keeps the trip strip's metal off the M1 gate.
+    set assist_y 95.6
+    device xassist1 nfet_01v8 4 1 $assist1_x $assist_y 180 1 viadrn +20
+    device xassist2 nfet_01v8 4 1 $assist2_x $assist_y 180 1 viadrn +20
+    set assist_gate [gate_y_down nfet 4 $assist_y]
+    set assist_top  [expr {2 * $assist_y - [diff_top nfet 4 $assist_y] + 4}]
     via1 [strip_x $assist1_x 1 -1] $common_line
     via1 [strip_x $assist2_x 1 -1] $common_line
 
@@ -441,47 +445,62 @@ proc draw_assist {} {
     rect metal1 [expr {$assist1_x - 0.15}] 90.8 [expr {$assist1_x + 0.15}] $assist_gate
     via1 $assist1_x 91.0
 
-    # M2 gate down and across to the vpd track
+    # M2 gate across to the vpd track
     via1 $assist2_x $assist_gate
-    vwire metal2 $assist2_x 93.5 $assist_gate 0.3
-    hwire metal2 $assist2_x $upper_x(shield) 93.5 0.3
-    via2 $upper_x(shield) 93.5
+    hwire metal2 $assist2_x $upper_x(shield) $assist_gate 0.3
+    via2 $upper_x(shield) $assist_gate
 
     # M2 drain up to the vdd tap of the upper well
     set m2_drain [strip_x $assist2_x 1 1]
-    rect metal1 [expr {$m2_drain - 0.115}] 98.3 35.4 [diff_top nfet 4 $assist_y]
-    rect metal1 35.1 98.3 35.4 [expr {$well_bottom + 1.0}]
+    rect metal1 [expr {$m2_drain - 0.115}] [expr {$assist_top - 0.55}] 35.4 $assist_top
+    rect metal1 35.1 [expr {$assist_top - 0.55}] 35.4 [expr {$well_bottom + 1.0}]
 
-    # M22 in a well of its own on the gate net
-    set clamp_x 37.3
-    set clamp_y 99.6
-    device xclamp pfet_01v8 0.42 0.15 $clamp_x $clamp_y
-    rect nwell 36.2 98.2 39.7 101.9
-    ntap 36.6 100.9 38.5 101.5
-    # source to the well tap
-    rect metal1 37.405 99.21 38.1 99.63
-    rect metal1 37.8 99.21 38.1 101.5
-    # drain to the clamp track
-    rect metal1 36.5 98.8 37.195 99.63
-    rect metal1 36.5 98.8 37.195 99.4
-    via1 36.7 99.0
-    hwire metal2 $upper_x(clamp) 36.7 99.0 0.3
-    via2 $upper_x(clamp) 99.0
-    vwire metal3 $upper_x(clamp) $bus_y(clamp) 99.0 0.4
+    # M22 in a well of its own on the gate net. The well spans the pair
+    # 3.1 um north of it, so that M1 and M2 see the same well edges, and
+    # nothing else lies within 3 um of the pair.
+    set clamp_x 33.35
+    set clamp_y 101.37
+    set tap_y   101.45
+    device xclamp pfet_01v8 0.42 0.15 $clamp_x $clamp_y 0 1 topc 0 viadrn 0
+    rect nwell 31.6 [expr {$assist_top + 3.1}] 35.1 101.95
+    ntap 31.85 [expr {$tap_y - 0.3}] 32.45 [expr {$tap_y + 0.3}]
+
+    # Drain joined to the well tap on li, then to the out line over the
+    # substrate tap; metal3 stays 1.3 um off the MIM bottom plate.
+    rect locali 32.3 [expr {$clamp_y - 0.1}] [strip_x $clamp_x 0.15 -1] [expr {$clamp_y + 0.1}]
+    via1 32.15 $tap_y
+    vwire metal2 32.15 $tap_y 103.2 0.3
+    via1 32.15 103.2
+    hwire metal1 $upper_x(out) 32.15 103.2 0.3
+    via1 $upper_x(out) 103.2
+
+    # source to the clamp track
+    rect metal1 [strip_x $clamp_x 0.15 1] [expr {$clamp_y - 0.21}] 34.1 [expr {$clamp_y + 0.21}]
+    via1 33.9 $clamp_y
+    hwire metal2 33.9 $upper_x(clamp) $clamp_y 0.3
+    via2 $upper_x(clamp) $clamp_y
+    vwire metal3 $upper_x(clamp) $bus_y(clamp) $clamp_y 0.4
     via2 $upper_x(clamp) $bus_y(clamp)
-    # gate (trip) contact raised clear of the strips
-    rect metal1 37.155 99.835 37.445 100.6
-    via1 $clamp_x 100.4
-    # well on out
-    vwire metal3 $upper_x(gate) 89.2 101.2 0.4
-    via2 $upper_x(gate) 101.2
-    via1 $upper_x(gate) 101.2
 
-    # trip: M1 drain, M22 gate, M20 and M21 drains; short on metal2
-    set trip_x 35.9
-    via1 [strip_x $assist1_x 1 1] 98.5
-    vwire metal2 [strip_x $assist1_x 1 1] 98.5 100.4 0.3
-    hwire metal2 [strip_x $assist1_x 1 1] $clamp_x 100.4 0.3
+    # Gate led south out of the well to a contact of its own; the poly and
+    # metal of trip stay off the well, which is on the gate net.
+    set head_y 100.1
+    rect poly [expr {$clamp_x - 0.075}] $head_y [expr {$clamp_x + 0.075}] [expr {$clamp_y - 0.3}]
+    pad poly $clamp_x $head_y 0.33
+    pad polycont $clamp_x $head_y 0.17
+    pad locali $clamp_x $head_y 0.33
+    pad mcon $clamp_x $head_y 0.17
+    via1 $clamp_x $head_y
+
+    # trip: M1 drain, M22 gate, M20 and M21 drains, on metal2 below the
+    # M22 well and then up the east side
+    set trip_x 36.3
+    set trip_y 98.8
+    set trip_exit [expr {$assist_top - 0.3}]
+    via1 [strip_x $assist1_x 1 1] $trip_exit
+    vwire metal2 [strip_x $assist1_x 1 1] $trip_exit $trip_y 0.3
+    hwire metal2 [strip_x $assist1_x 1 1] $trip_x $trip_y 0.3
+    vwire metal2 $clamp_x $trip_y $head_y 0.3
 
     # PMOS column: drains on the trip line at the left, sources on a vdd
     # line under the select track, which it shields from trip
@@ -508,7 +527,7 @@ proc draw_assist {} {
     rect metal1 [expr {$cx - 0.2}] [expr {[gate_y pfet 1 $column_y(m20)] - 0.115}] \
         [expr {$cx + 0.2}] [expr {[gate_y pfet 1 $column_y(m21)] + 0.115}]
     rect metal1 [expr {$trip_x - 0.2}] [expr {$column_y(m20) - 0.4}] [expr {$trip_x + 0.2}] $column_y(m21)
-    vwire metal2 $trip_x 100.4 [expr {$column_y(m20) - 0.2}] 0.3
+    vwire metal2 $trip_x $trip_y [expr {$column_y(m20) - 0.2}] 0.3
     via1 $trip_x [expr {$column_y(m20) - 0.2}]
 
     # ref up from the unit row to the diode gate

@@ -75,14 +75,16 @@ proc ntap_li {x1 y1 x2 y2} { tap nsubdiff $x1 $y1 $x2 $y2 0 }
 # One generated cell per size, placed with its origin at (x, y); orient 90
 # turns the gate contact from the top to the right. The devices carry no
 # guard ring, because each block draws one well and its own tap strips.
+# Further generator settings follow the finger count, for example topc 0
+# for a gate without contact, centred on the diffusion.
 array set device_cells {}
 
-proc device {name type width length x y {orient 0} {fingers 1}} {
+proc device {name type width length x y {orient 0} {fingers 1} args} {
     global device_cells
-    set key $type/$width/$length/$fingers
+    set key [join [list $type $width $length $fingers {*}$args] /]
     if {![info exists device_cells($key)]} {
         set device_cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-            w $width l $length nf $fingers m 1 guard 0 botc 0]
+            w $width l $length nf $fingers m 1 guard 0 botc 0 {*}$args]
     }
     place $device_cells($key) $name $x $y $orient
 }
