@@ -429,9 +429,12 @@ assist, the case stays open with that assist in ``signoff/pending``.
    * - Y5
      - trip_k couples 0.52 fF into sense_k, about 1.8 mV a trip edge.
      - Medium
-     - Not built yet. The detector's input gate is contacted from the end
-       away from its drain in the redrawn cell.
-     - Open with the two-way assist
+     - The detector pair is turned, its input gate contacted from the
+       south end away from the drain's exit, with 3 um of well clearance
+       on both sides. Trip now couples 0.164 fF into sense and 0.128 fF
+       into the gate (``signoff extract`` on this revision), against
+       0.1 fF asked for.
+     - Extraction of the array; the rest is open in ``signoff/pending``
    * - Y9
      - The attempts behind the pending step rows came from a step deck
        that was not in the project.
