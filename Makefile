@@ -129,8 +129,8 @@ model-record: all
 # Step deck
 # ----------------------------------------------------------------------
 
-# Three steps at one corner (make step-deck CORNER=ff_70C_1v98); signoff
-# also runs the bench at every corner, where no row reads it.
+# Three steps at one corner (make step-deck CORNER=ff_70C_1v98). signoff run
+# skips the bench, since no row reads it.
 # Vout, the inputs, the A and B lines and the gates of cells 5 to 7 are
 # written to step_nodes.txt beside the run log.
 CORNER    ?= tt_27C_1v80

@@ -256,8 +256,10 @@ other blocks on their schematics.
      - medium
      - The fault draws the lower output device M3 (L = 20 um) at W = 15 um
        instead of 12 um.
-     - The fault aggregator_width, caught by tracking_typical (11.78 mV
-       under the patch against 0.76 mV clean, tt_27C_1v80). The model's
+     - The fault aggregator_width, caught first by tracking_typical
+       (11.78 mV under the patch against 0.76 mV clean, tt_27C_1v80) and
+       now by centroid_error (13.2 mV at worst under the patch in the
+       clean-clone run of commit 31d1bdb, against 2.26 mV clean). The model's
        printed r moved from 1.0003 to 1.2424 in the same patched copy
        (``doc/fault_aggregator.md``).
 
@@ -353,7 +355,7 @@ the array extracted, unless a row says otherwise.
        take the input loop at 10 pA to about 20 degrees.
      - High
      - The assist's trip node sits at vdd at balance, senses through
-       sense_k only and stops at the clamp line. phase_margin reads 59.5
+       sense_k only and stops at the clamp line. phase_margin reads 59.4
        degrees at worst, at 10 pA and 1 nA, with the assist in every cell.
      - phase_margin and phase_margin_10na (input_loop)
    * - X2

@@ -11,8 +11,9 @@ currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 89.7 nA
 at typical with one input lit (supply row of the run in section 2).
 A slew assist in each cell pulls the follower gate of an input that goes
 dark down to a clamp line, and the mirror gate is driven from outa with its
-charge returned to the integrating node, so that a step between inputs
-moves Vout the wrong way by 2.8 to 5.8 mV instead of 15 to 26 mV.
+charge returned to the integrating node. A step between adjacent inputs
+still moves Vout the wrong way by up to 5.8 mV and settles within 1 mV in
+363 to 423 us (section 2), against the project's 1 mV and 150 us.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
 by a SystemVerilog sequencer on a tester strobe. The seven cells and the
 divider are drawn in Magic as one array, with the pairs interdigitated and
@@ -42,11 +43,12 @@ the divider laid along the row.
 ## 2. Results
 
 The table collects the spec tables of `signoff run` on `signoff/alcent.toml`
-and `signoff/alcent_array.toml` as `make test` ran them on this revision
-(2026-12-23, about 14 minutes on 8 cores). The array configuration ends
-SIGNOFF PASS. The whole-circuit configuration ends SIGNOFF OPEN: every
-specification row and every planted fault passes, and the two project rows
-on the step response, with their goal, stand unmet in `signoff/pending`.
+and `signoff/alcent_array.toml` from one `.ci/run` on a clean clone of
+commit 31d1bdb (2026-12-23, 11 min 35 s on 8 cores, exit 0). The array
+configuration ends SIGNOFF PASS. The whole-circuit configuration ends
+SIGNOFF OPEN: every specification row and every planted fault passes, and
+the two project rows on the step response, with their goal, stand unmet in
+`signoff/pending`. Later commits change only documents.
 The seven cells and the divider run on their C-only extraction in every
 bench; the aggregator, buffer, bias, clamp line and injector are not drawn
 and run from their schematics, so signoff labels the whole-circuit rows as
@@ -55,15 +57,15 @@ ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Centroid error, every corner with mismatch | at most 4.5 mV | 2.63 mV | ff_70C_1v98, sample 13 | array extracted |
+| Centroid error, every corner with mismatch | at most 4.5 mV | 2.26 mV | ss_0C_1v62, sample 15 | array extracted |
 | Least step between adjacent positions | at least 0.001 mV | 13.68 mV | ss_0C_1v62 | array extracted |
 | Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.86 mV | tt_27C_1v80 | array extracted |
-| Settled tracking error, every corner | at most 4.5 mV | 0.98 mV | ss_0C_1v62 | array extracted |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 270 us | ff_70C_1v98 | array extracted |
-| Wrong-way move after a step (project row) | at most 1 mV | 5.79 mV, unmet | ff_70C_1v98, step 6 to 7 | array extracted |
-| Overshoot after a step (project row) | at most 2 mV | 0.17 mV | ss_0C_1v62 | array extracted |
-| 1 mV settling (project row, goal 100 us) | at most 150 us | 362 us, unmet | ff_70C_1v98 | array extracted |
-| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.5 deg | ff_70C_1v98 | array extracted |
+| Settled tracking error, every corner | at most 4.5 mV | 0.99 mV | ss_0C_1v62 | array extracted |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 269 us | ff_70C_1v98 | array extracted |
+| Wrong-way move after a step (project row) | at most 1 mV | 5.83 mV, unmet | ff_70C_1v98, step 6 to 7 | array extracted |
+| Overshoot after a step (project row) | at most 2 mV | 0.41 mV | ff_70C_1v98 | array extracted |
+| 1 mV settling (project row, goal 100 us) | at most 150 us | 423 us, unmet | ff_70C_1v98, step 4 to 5 after a 2 ms dwell | array extracted |
+| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.4 deg | ff_70C_1v98 | array extracted |
 | Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.0 deg | ff_70C_1v98 | array extracted |
 | Output loop phase margin, one input at 1 nA | at least 45 deg | 70.8 deg | ff_70C_1v98 | array extracted |
 | Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 49.7 deg | ff_70C_1v98 | array extracted |
@@ -74,7 +76,7 @@ ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 | Supply current, one input lit (project goal 100 nA) | at most 500 nA | 89.7 nA | tt_27C_1v80 | array extracted |
 | Test-mode reading, each injection | at most 4.5 mV | 0.96 mV | ss_0C_1v62 | array extracted |
 | Supply rise with each injection (project row) | at least 3 nA | 25.0 nA | ss_0C_1v62 | array extracted |
-| Largest select kick on a dark input (project row) | at most 1 mV | 0.0094 mV | ff_70C_1v98 | array extracted |
+| Largest select kick on a dark input (project row) | at most 1 mV | 0.008 mV | ff_70C_1v98 | array extracted |
 | Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | extracted |
 | Array DRC (KLayout and Magic) and LVS | clean, match | clean, match | | drawn |
 | Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.014 mV | tt_27C_1v80 | model against array extracted |
@@ -85,28 +87,24 @@ ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 | Sequencer hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast library (ff, -40 C, 1.95 V) | sky130hd, routed |
 | Planted faults | every one caught | 4 of 4, and 1 of 1 in the array | | |
 
-The records outside CI were made on this revision: `make mismatch` gives
-3.37 mV at worst over 200 samples a corner (`doc/mismatch.md`), and
-`make crossings` (`doc/crossings.md`) misses the 10 nA output margin by
-0.1 degree at one passives crossing, which is listed in `signoff/pending`
-with the step rows and the integrator's time constant (34 to 39 us against
-25 us).
+The records outside CI were not made again on this revision, whose circuit
+is unchanged and whose array was redrawn (selects leaving southward, the
+mirror diode at the centroid of its outputs, the detector pair turned).
+They come from commit 76a787e: `make mismatch` gives 3.37 mV at worst over
+200 samples a corner (`doc/mismatch.md`), and `make crossings`
+(`doc/crossings.md`) misses the 10 nA output margin by 0.1 degree at one
+passives crossing. `make datasheet` was not run either, so
+`doc/datasheet.md` still shows the tracking run of that commit.
+`signoff/pending` lists what is open: the two step rows, the two-way gate
+assist that is meant to close them, the trip coupling left in the cell,
+the rise in systematic error of the first step work, the integrator's time
+constant (34 to 39 us against 25 us), that crossing, and the undrawn macro.
 
-The drawn array covers 320 x 147 um (47,136 um2). The picture below is made from its
-GDS by `make picture`.
+The drawn array covers 321 x 147.5 um (47,347 um2, the outline that the
+layout script exports). The picture below is made from its GDS by
+`make picture`.
 
 ![Drawn array](doc/alcent_array.png)
-
-Beyond the rows, tracking prints the time for Vout to settle within 1 mV
-of its end-of-dwell value after each step, 595 us at worst (the step from
-position 1 to 2 at ff_70C_1v98) in the same run. The records outside CI
-were made with the array extracted: 200 mismatch samples a corner in
-`doc/mismatch.md` (3.12 mV at worst, ss_0C_1v62), the corner crossings in
-`doc/crossings.md` (every row met), and the operating point and each
-bench's CPU time in `doc/operating_point.md`. `doc/datasheet.md` gives every
-figure at the three corners with its run, the model's parameters and the
-main curves. `signoff/pending`, which `make test` prints, lists what is
-open, and is empty.
 
 Two checks are not made on the sequencer's routed layout. signoff runs no
 DRC or LVS on it, because the specification judges the sequencer by the
@@ -151,6 +149,7 @@ The targets below run outside CI and rewrite their records in `doc/`.
 | `make sequencer-bench` | the sequencer bench and reset test alone | about 7 s |
 | `make sequencer-flow` | the sequencer through the flow, `build/flow/` | about 1 min |
 | `make check-measure` | measurement scripts against `tests/cases/` | about 15 s |
+| `make step-deck CORNER=...` | three steps with the inputs, A and B lines and gates of cells 5 to 7 saved, `build/step_deck/` | about 30 s |
 
 ## 4. Bench interface
 
@@ -174,7 +173,7 @@ Every bench drives the IP with the values below.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | alcent_cell, alcent_array and the top levels alcent_core and alcent |
-| `layout/` | Magic script of alcent_array, picture generator |
+| `layout/` | library of drawing primitives, Magic script of alcent_array (which exports its buses, pins, MIM boxes and outline), picture generator |
 | `rtl/` | alcent_sequencer.sv |
 | `model/` | real-number model alcent.sv and its block-run decks |
 | `tb/` | d_cosim wrapper, self-checking bench and reset test of the sequencer |
