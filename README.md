@@ -48,7 +48,7 @@ commit 31d1bdb (2026-12-23, 11 min 35 s on 8 cores, exit 0). The array
 configuration ends SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every specification row and every planted fault passes, and
 the two project rows on the step response, with their goal, stand unmet in
-`signoff/pending`. Later commits change only documents.
+`signoff/pending`. Later commits change only comments and documents.
 The seven cells and the divider run on their C-only extraction in every
 bench; the aggregator, buffer, bias, clamp line and injector are not drawn
 and run from their schematics, so signoff labels the whole-circuit rows as
