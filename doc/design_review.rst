@@ -121,6 +121,19 @@ limit, and each is covered by the rows already listed.
        loop benches break each loop on the same circuit that the other
        benches close at alcent.
      - input_loop, output_loop
+   * - Cascodes M8 and M9 over both aggregator sides, biased from a
+       low-VT diode on the mirror gate
+     - With the mirror gate driven, outa sits 0.3 V above outb, and the
+       self-cascodes' lower devices (about 75 mV across them) made the
+       ratio 0.23 percent low, which raised the systematic error at
+       typical from 0.72 to 0.86 mV at every position. With the
+       cascodes it is 0.726 mV again.
+     - centroid_nominal, centroid_error
+   * - C2 at 26.5 um instead of 25.5 um
+     - The cascodes changed the charge balance of a step. The sweep with
+       ``make step-deck`` at three corners gave the least worst wrong-way
+       move at 26.5 um (4.25 mV).
+     - step_excursion (open)
 
 3. Review after the first landing
 =================================
