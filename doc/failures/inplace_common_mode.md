@@ -17,6 +17,13 @@ from line A is missing from the B side before C2 returns it, so outb rises
 common-mode response is the wrong-way move of a step between adjacent
 inputs, where the total current dips.
 
+Tried, in a copy of the step bench with only the input 4 steps (not
+committed, so not a recorded attempt): an ideal 5 nA floor on the driver's
+current, so that lift moves within a few microseconds at dim light, with C2
+and C3 swept. The best pair, C2 at 22 um and C3 at 8 um, moved Vout 2.1 mV,
+but 4 um either way on C2 gave 8.5 to 4.6 mV, so the balance would not
+hold over corners.
+
 Fix: none on this revision. The charge return has to act as outa moves,
 not after the driver's current has changed, or outa must swing less with
 the total current. The rows steps_excursion, steps_overshoot and
