@@ -430,14 +430,17 @@ proc draw_assist {} {
 
     # M1 (sense) and M2 (vpd) side by side, sources on the left, both
     # turned: the gates are contacted at the bottom, away from the trip
-    # exit at the top of the M1 drain, so that sense never runs beside trip.
-    # The drains carry metal1 on their top fifth only (viadrn +20), which
-    # keeps the trip strip's metal off the M1 gate.
+    # exit, so that sense never runs beside trip. Source and drain contacts
+    # cover a quarter of the width, centred (diffcov 25), which keeps the
+    # trip strip's li and metal1 off most of the M1 gate.
     set assist_y 95.6
-    device xassist1 nfet_01v8 4 1 $assist1_x $assist_y 180 1 viadrn +20
-    device xassist2 nfet_01v8 4 1 $assist2_x $assist_y 180 1 viadrn +20
+    set coverage {diffcov 25 viasrc 25 viadrn 25}
+    device xassist1 nfet_01v8 4 1 $assist1_x $assist_y 180 1 {*}$coverage
+    device xassist2 nfet_01v8 4 1 $assist2_x $assist_y 180 1 {*}$coverage
     set assist_gate [gate_y_down nfet 4 $assist_y]
     set assist_top  [expr {2 * $assist_y - [diff_top nfet 4 $assist_y] + 4}]
+    # drain exit in the contact's upper half, clear of the common line
+    set drain_exit [expr {$assist_y + [shift_of nfet] + 0.3}]
     via1 [strip_x $assist1_x 1 -1] $common_line
     via1 [strip_x $assist2_x 1 -1] $common_line
 
@@ -452,7 +455,10 @@ proc draw_assist {} {
 
     # M2 drain up to the vdd tap of the upper well
     set m2_drain [strip_x $assist2_x 1 1]
-    rect metal1 [expr {$m2_drain - 0.115}] [expr {$assist_top - 0.55}] 35.4 $assist_top
+    via1 $m2_drain $drain_exit
+    vwire metal2 $m2_drain $drain_exit [expr {$assist_top - 0.3}] 0.3
+    via1 $m2_drain [expr {$assist_top - 0.3}]
+    rect metal1 [expr {$m2_drain - 0.2}] [expr {$assist_top - 0.55}] 35.4 $assist_top
     rect metal1 35.1 [expr {$assist_top - 0.55}] 35.4 [expr {$well_bottom + 1.0}]
 
     # M22 in a well of its own on the gate net. The well spans the pair
@@ -484,7 +490,7 @@ proc draw_assist {} {
 
     # Gate led south out of the well to a contact of its own; the poly and
     # metal of trip stay off the well, which is on the gate net.
-    set head_y 100.1
+    set head_y 99.5
     rect poly [expr {$clamp_x - 0.075}] $head_y [expr {$clamp_x + 0.075}] [expr {$clamp_y - 0.3}]
     pad poly $clamp_x $head_y 0.33
     pad polycont $clamp_x $head_y 0.17
@@ -495,10 +501,9 @@ proc draw_assist {} {
     # trip: M1 drain, M22 gate, M20 and M21 drains, on metal2 below the
     # M22 well and then up the east side
     set trip_x 36.3
-    set trip_y 98.8
-    set trip_exit [expr {$assist_top - 0.3}]
-    via1 [strip_x $assist1_x 1 1] $trip_exit
-    vwire metal2 [strip_x $assist1_x 1 1] $trip_exit $trip_y 0.3
+    set trip_y 98.2
+    via1 [strip_x $assist1_x 1 1] $drain_exit
+    vwire metal2 [strip_x $assist1_x 1 1] $drain_exit $trip_y 0.3
     hwire metal2 [strip_x $assist1_x 1 1] $trip_x $trip_y 0.3
     vwire metal2 $clamp_x $trip_y $head_y 0.3
 
