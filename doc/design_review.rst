@@ -446,9 +446,10 @@ assist, the case stays open with that assist in ``signoff/pending``.
      - Medium
      - The detector pair is turned, its input gate contacted from the
        south end away from the drain's exit, with 3 um of well clearance
-       on both sides. Trip now couples 0.164 fF into sense and 0.128 fF
-       into the gate (``signoff extract`` on this revision), against
-       0.1 fF asked for.
+       on both sides, and its contacts cover a centred quarter of its
+       width. Trip now couples 0.090 fF into sense and 0.123 fF into the
+       gate (``signoff extract`` on this revision), against 0.1 fF asked
+       for.
      - Extraction of the array; the rest is open in ``signoff/pending``
    * - Y9
      - The attempts behind the pending step rows came from a step deck

@@ -13,8 +13,13 @@ Fix: the route jogs on metal2 at x = 32.15 um and runs on metal1 at
 y = 103.2 um to the output line.
 
 Result: DRC and LVS are clean in `signoff run signoff/alcent_array.toml` on
-this revision. Trip couples 0.164 fF into sense and 0.128 fF into the gate
-net in every cell (`signoff extract`), against 0.522 and 0.492 fF before and
-0.1 fF asked for. Most of what is left is the drain strip of the pair
-running the length of its gate, and M22 itself, whose gate is trip and
-whose drain is the gate net.
+this revision. With the turn, trip coupled 0.164 fF into sense and 0.128 fF
+into the gate net in every cell (`signoff extract`), against 0.522 and
+0.492 fF before. The pair's contacts now cover a centred quarter of its
+width, which gives 0.090 fF into sense and 0.123 fF into the gate net,
+against 0.1 fF asked for. About 0.065 fF of what is left is M22 itself,
+whose gate is trip and whose drain and well are the gate net.
+
+Moving the trip track to x = 36.6 um to clear the switch's well broke LVS,
+because its metal1 then touched the strips of the PMOS column; 36.4 um is
+the most that fits, and the track stays at 36.3 um.
