@@ -35,24 +35,24 @@ typical corner alone are left out, the ibias crossings included.
 
 | Row | Bench | Limit | ss_70C_1v62 | ff_0C_1v98 | ff_70C_1v62 | ss_0C_1v62_rclow | ff_70C_1v98_rchigh | tt_27C_1v80_ibias0n7 | tt_27C_1v80_ibias1n3 |
 |---|---|---|---|---|---|---|---|---|---|
-| centroid_error | centroid | at most 4.5 mV | 2.549 | 2.538 | 2.589 | 2.512 | 2.607 | 2.52 | 2.52 |
-| monotonic | centroid | at least 0.001 mV | 13.71 | 13.68 | 13.7 | 13.67 | 13.7 | 13.7 | 13.7 |
-| tracking | tracking | at most 4.5 mV | 0.8168 | 0.9527 | 0.795 | 0.9964 | 0.8149 | 0.8626 | 0.8627 |
-| step_time | tracking | at most 350 us | 281.6 | 224 | 226.6 | 233.3 | 284.1 | 258.8 | 243.8 |
-| phase_margin | input_loop | at least 45 deg | 63.95 | 59.53 | 59.51 | 59.38 | 64.04 | 67.98 | 56.8 |
-| output_phase_margin | output_loop | at least 45 deg | 74.94 | 75.24 | 69.9 | 74.22 | 75.75 | 72.13 | 78.45 |
-| buffer_phase_margin | output_loop | at least 45 deg | 83.7 | 82.53 | 82.84 | 83.07 | 83.22 | 83.4 | 82.93 |
-| startup | startup | at most 4.5 mV | 0.8168 | 0.945 | 0.795 | 0.9948 | 0.8149 | 0.8627 | 0.8627 |
-| startup_inputs | startup | at most 20 mV | 1.425 | 2.002 | 1.769 | 0.8346 | 3.498 | 1.584 | 1.474 |
-| step_excursion | tracking | at most 1 mV | 4.39 (missed) | 2.633 (missed) | 6.02 (missed) | 2.346 (missed) | 4.022 (missed) | 2.799 (missed) | 2.797 (missed) |
-| step_overshoot | tracking | at most 2 mV | 0.1256 | 0.1932 | 0.1095 | 0.1785 | 0.1204 | 0.1766 | 0.1357 |
-| settle_time | tracking | at most 150 us | 360.9 (missed) | 339.1 (missed) | 297 (missed) | 308 (missed) | 400.7 (missed) | 395.8 (missed) | 306.7 (missed) |
-| mirror_phase_margin | output_loop | at least 45 deg | 61.38 | 56.25 | 57.77 | 56.43 | 61.45 | 57.95 | 60.12 |
-| mirror_phase_margin_10na | output_loop | at least 45 deg | 54.33 | 50.7 | 51.94 | 51.8 | 53.68 | 52.96 | 51.9 |
-| output_phase_margin_10na | output_loop | at least 45 deg | 55.25 | 46.08 | 49.02 | 44.9 (missed) | 56.38 | 49.36 | 52.87 |
-| buffer_phase_margin_10na | output_loop | at least 45 deg | 84.74 | 83.17 | 82.76 | 82.94 | 84.67 | 84.21 | 84.28 |
-| phase_margin_10na | input_loop | at least 45 deg | 88.52 | 87.87 | 88.1 | 87.89 | 88.51 | 88.29 | 88.16 |
-| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 360.9 | 339.1 | 297 | 308 | 400.7 | 395.8 | 306.7 |
+| centroid_error | centroid | at most 4.5 mV | 2.03 | 2.232 | 2.04 | 2.257 | 2.058 | 2.125 | 2.125 |
+| monotonic | centroid | at least 0.001 mV | 13.71 | 13.69 | 13.71 | 13.68 | 13.7 | 13.71 | 13.71 |
+| tracking | tracking | at most 4.5 mV | 0.7354 | 0.7954 | 0.7462 | 0.8066 | 0.7618 | 0.7265 | 0.7344 |
+| step_time | tracking | at most 350 us | 280.6 | 192.8 | 225.1 | 194.2 | 288.2 | 232.5 | 224.3 |
+| phase_margin | input_loop | at least 45 deg | 63.92 | 59.48 | 59.46 | 59.33 | 64.01 | 67.94 | 56.76 |
+| output_phase_margin | output_loop | at least 45 deg | 77.04 | 77.53 | 72.01 | 76.49 | 77.84 | 74.15 | 80.69 |
+| buffer_phase_margin | output_loop | at least 45 deg | 83.27 | 82.19 | 82.23 | 82.72 | 82.81 | 82.84 | 82.82 |
+| startup | startup | at most 4.5 mV | 0.7275 | 0.7743 | 0.7276 | 0.7909 | 0.7481 | 0.7264 | 0.7263 |
+| startup_inputs | startup | at most 20 mV | 1.425 | 2.002 | 1.769 | 0.8347 | 3.498 | 1.584 | 1.474 |
+| step_excursion | tracking | at most 1 mV | 2.844 (missed) | 9.056 (missed) | 4.296 (missed) | 7.846 (missed) | 2.994 (missed) | 5.34 (missed) | 6.131 (missed) |
+| step_overshoot | tracking | at most 2 mV | 0.334 | 1.749 | 0.3695 | 1.135 | 0.3638 | 0.3356 | 0.3871 |
+| settle_time | tracking | at most 150 us | 437.8 (missed) | 357.8 (missed) | 413.4 (missed) | 360.8 (missed) | 431.9 (missed) | 429.7 (missed) | 424.7 (missed) |
+| mirror_phase_margin | output_loop | at least 45 deg | 61.46 | 55.28 | 57.75 | 55.79 | 61.39 | 57.53 | 59.77 |
+| mirror_phase_margin_10na | output_loop | at least 45 deg | 54.55 | 50.6 | 52.21 | 52.07 | 53.75 | 53.22 | 51.88 |
+| output_phase_margin_10na | output_loop | at least 45 deg | 56.61 | 47.17 | 50.29 | 46.16 | 57.67 | 50.35 | 54.26 |
+| buffer_phase_margin_10na | output_loop | at least 45 deg | 86.18 | 85.85 | 84.5 | 85.26 | 86.14 | 86.34 | 86.13 |
+| phase_margin_10na | input_loop | at least 45 deg | 88.51 | 87.86 | 88.08 | 87.87 | 88.5 | 88.28 | 88.15 |
+| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 437.8 | 357.8 | 413.4 | 360.8 | 431.9 | 429.7 | 424.7 |
 
 ## 3. Runs
 

@@ -18,7 +18,7 @@ Each figure is the voltage across the device that must stay saturated, against 0
 | op-amp output to vdd, bright cell | op-amp PMOS load | 0.751 | 0.521 | 0.997 |
 | op-amp output to its tail, dark cell | op-amp output device | 0.612 | 0.727 | 0.449 |
 | op-amp tail node | op-amp tail | 0.261 | 0.207 | 0.337 |
-| buffer tail, spot on 1 | buffer tail | 0.816 | 0.558 | 1.110 |
+| buffer tail, spot on 1 | buffer tail | 0.817 | 0.560 | 1.111 |
 | outb, spot on 1 | aggregator output | 0.358 | 0.357 | 0.358 |
 | outb, spot on 7 | aggregator output | 0.441 | 0.441 | 0.442 |
 
@@ -28,10 +28,10 @@ The table gives the node voltages with the spot on input 1.
 
 | Node | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
 |---|---|---|---|
-| outa (V) | 0.7303 | 0.8392 | 0.5831 |
-| outb (V) | 0.3577 | 0.3574 | 0.3583 |
-| vout (V) | 0.3588 | 0.3590 | 0.3588 |
-| supply current (nA) | 89.8 | 84.8 | 96.4 |
+| outa (V) | 0.7246 | 0.8335 | 0.5775 |
+| outb (V) | 0.3576 | 0.3572 | 0.3582 |
+| vout (V) | 0.3587 | 0.3587 | 0.3587 |
+| supply current (nA) | 88.1 | 83.1 | 94.6 |
 | in1 - vpd (mV) | 0.64 | -0.83 | 2.20 |
 | in7 - vpd (mV) | 1.52 | -0.03 | 3.50 |
 
@@ -58,10 +58,10 @@ its simulations, mismatch samples included.
 
 | Bench | Netlist | CPU time (s) |
 |---|---|---|
-| centroid | extracted alcent_array | 231.7 |
-| tracking | extracted alcent_array | 305.6 |
-| input_loop | extracted alcent_array | 71.0 |
-| output_loop | extracted alcent_array | 50.1 |
-| supply | extracted alcent_array | 11.5 |
-| startup | extracted alcent_array | 20.4 |
-| test_sweep | extracted alcent_array | 35.0 |
+| centroid | extracted alcent_array | 195.7 |
+| tracking | extracted alcent_array | 304.9 |
+| input_loop | extracted alcent_array | 77.1 |
+| output_loop | extracted alcent_array | 50.3 |
+| supply | extracted alcent_array | 10.6 |
+| startup | extracted alcent_array | 18.1 |
+| test_sweep | extracted alcent_array | 30.7 |
