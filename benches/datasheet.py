@@ -52,6 +52,7 @@ BENCHES = [
     ("input_loop", CONFIG, CORNERS),
     ("supply", CONFIG, CORNERS),
     ("array", ARRAY_CONFIG, CORNERS),
+    ("steps", CONFIG, [TYPICAL]),
     ("sequencer", CONFIG, [TYPICAL]),
 ]
 
