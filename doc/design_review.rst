@@ -129,10 +129,10 @@ limit, and each is covered by the rows already listed.
        typical from 0.72 to 0.86 mV at every position. With the
        cascodes it is 0.726 mV again.
      - centroid_nominal, centroid_error
-   * - C2 at 26.5 um instead of 25.5 um
-     - The cascodes changed the charge balance of a step. The sweep with
-       ``make step-deck`` at three corners gave the least worst wrong-way
-       move at 26.5 um (4.25 mV).
+   * - C2 swept again with the cascodes in, and kept at 25.5 um
+     - The tracking bench at three corners gave a worst wrong-way move of
+       7.40, 7.37 and 9.02 mV at 24.5, 25.5 and 26.5 um, against 5.83 mV
+       without the cascodes.
      - step_excursion (open)
 
 3. Review after the first landing

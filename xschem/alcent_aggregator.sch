@@ -19,8 +19,8 @@ T {At 70 mV the lower device still feels its drain, and outa sits some 0.3 V abo
 T {at vcas less a Vgs (about 0.27 V at tt). Without them the ratio was 0.23 percent low and Vout 0.16 mV high at every position.} -400 -800 0 0 0.2 0.2 {}
 T {M5 drives the mirror gates from outa, so outa carries only the pair drains and one small gate.} -400 -760 0 0 0.2 0.2 {}
 T {When line A falls, outa falls with it and its charge would leave outb through the mirror. The drain of M5 rises by} -400 -720 0 0 0.2 0.2 {}
-T {about as much, and C2 returns that charge to outb. C2 is set with make step-deck on the extracted array at the three corners:} -400 -680 0 0 0.2 0.2 {}
-T {26.5 um gives the least worst wrong-way move of its steps. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -640 0 0 0.2 0.2 {}
+T {about as much, and C2 returns that charge to outb. C2 is set with the tracking bench on the extracted array at the three corners:} -400 -680 0 0 0.2 0.2 {}
+T {25.5 um gives the least worst wrong-way move of its steps. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -640 0 0 0.2 0.2 {}
 T {lift also biases the light-scaled tail of the buffer.} -400 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,13 +90,13 @@ N 1120 -130 1120 -150 {lab=outb}
 C {lab_pin.sym} 1120 -150 0 1 {name=l29 lab=outb}
 N 1120 -70 1120 -50 {lab=vss}
 C {lab_pin.sym} 1120 -50 0 1 {name=l30 lab=vss}
-T {C_int is C1 and C2, about 1.8 pF} 1060 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C2 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
+T {C_int is C1 and C2, about 1.7 pF} 1060 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C2 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
 N 0 70 0 50 {lab=lift}
 C {lab_pin.sym} 0 50 0 1 {name=l31 lab=lift}
 N 0 130 0 150 {lab=outb}
 C {lab_pin.sym} 0 150 0 1 {name=l32 lab=outb}
-T {1.4 pF, returns the charge of outa} -60 145 0 0 0.2 0.2 {}
+T {1.3 pF, returns the charge of outa} -60 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 100 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 160 70 160 50 {lab=outa}
 C {lab_pin.sym} 160 50 0 1 {name=l33 lab=outa}

@@ -25,7 +25,12 @@ outb from 0.34 to 0.46 V.
 
 Result: the centroid error at typical without mismatch is 0.726 mV again,
 and the worst of 20 draws a corner is 2.24 mV (centroid at the three
-corners on this revision). The cascodes changed the charge balance of a
-step, so C2 was swept with `make step-deck` at the three corners: 25.5,
-26.5, 27.5 and 28 um gave 5.69, 4.25, 5.66 and 6.32 mV as the worst
-wrong-way move of the deck's three steps, and 26.5 um was taken.
+corners). The cascodes changed the charge balance of a step, so C2 was swept
+again on the extracted array. `make step-deck` (steps 6 to 7, 7 to 6 and
+6 to 5) favoured 26.5 um, but the tracking bench, which steps over every
+input, gave its worst wrong-way move over the three corners as 9.02 mV at
+26.5 um, 7.37 mV at 25.5 um and 7.40 mV at 24.5 um (tracking runs at
+tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98 for each value), so C2 stays at
+25.5 um. Without the cascodes the same bench gave 5.83 mV, so the cascodes
+buy 0.14 mV of static error at the cost of 1.5 mV on a row that is open in
+either case.
