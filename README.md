@@ -12,8 +12,8 @@ at typical with one input lit (supply row of the run in section 2).
 A slew assist in each cell pulls the follower gate of an input that goes
 dark down to a clamp line, and the mirror gate is driven from outa with its
 charge returned to the integrating node. A step between adjacent inputs
-still moves Vout the wrong way by up to 5.8 mV and settles within 1 mV in
-363 to 423 us (section 2), against the project's 1 mV and 150 us.
+still moves Vout the wrong way by up to 7.4 mV and settles within 1 mV in
+361 to 422 us (section 2), against the project's 1 mV and 150 us.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
 by a SystemVerilog sequencer on a tester strobe. The seven cells and the
 divider are drawn in Magic as one array, with the pairs interdigitated and
@@ -44,10 +44,12 @@ the divider laid along the row.
 
 The table collects the spec tables of `signoff run` on `signoff/alcent.toml`
 and `signoff/alcent_array.toml` from one `.ci/run` on a clean clone of
-commit 31d1bdb (2026-12-23, 11 min 35 s on 8 cores, exit 0). The array
+commit dcd4050 with an empty HOME (2026-12-23, 14 min 38 s on 8 cores
+while `make datasheet` ran beside it, exit 0; 11 min 35 s alone on the
+revision before the aggregator change). The array
 configuration ends SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every specification row and every planted fault passes, and
-the two project rows on the step response, with their goal, stand unmet in
+the project rows on the step response, with their goal, stand unmet in
 `signoff/pending`. Later commits change only comments and documents.
 The seven cells and the divider run on their C-only extraction in every
 bench; the aggregator, buffer, bias, clamp line and injector are not drawn
@@ -57,29 +59,33 @@ ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Centroid error, every corner with mismatch | at most 4.5 mV | 2.26 mV | ss_0C_1v62, sample 15 | array extracted |
-| Least step between adjacent positions | at least 0.001 mV | 13.68 mV | ss_0C_1v62 | array extracted |
-| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.86 mV | tt_27C_1v80 | array extracted |
-| Settled tracking error, every corner | at most 4.5 mV | 0.99 mV | ss_0C_1v62 | array extracted |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 269 us | ff_70C_1v98 | array extracted |
-| Wrong-way move after a step (project row) | at most 1 mV | 5.83 mV, unmet | ff_70C_1v98, step 6 to 7 | array extracted |
-| Overshoot after a step (project row) | at most 2 mV | 0.41 mV | ff_70C_1v98 | array extracted |
-| 1 mV settling (project row, goal 100 us) | at most 150 us | 423 us, unmet | ff_70C_1v98, step 4 to 5 after a 2 ms dwell | array extracted |
+| Centroid error, every corner with mismatch | at most 4.5 mV | 2.24 mV | ss_0C_1v62, sample 11 | array extracted |
+| Least step between adjacent positions | at least 0.001 mV | 13.69 mV | ss_0C_1v62 | array extracted |
+| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.73 mV | tt_27C_1v80 | array extracted |
+| Settled tracking error, every corner | at most 4.5 mV | 0.79 mV | ss_0C_1v62 | array extracted |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 270 us | ff_70C_1v98 | array extracted |
+| Wrong-way move after a step (project row) | at most 1 mV | 7.37 mV, unmet | ss_0C_1v62, step 2 to 3 after a 2 ms dwell | array extracted |
+| Overshoot after a step (project row) | at most 2 mV | 0.94 mV | ss_0C_1v62 | array extracted |
+| 1 mV settling (project row, goal 100 us) | at most 150 us | 422 us, unmet | ff_70C_1v98, step 4 to 5 after a 2 ms dwell | array extracted |
+| 1 mV settling, 100 pA spot and tenfold dimming (project row) | at most 1000 us | 1936 us, unmet | tt_27C_1v80, input 4 dimmed in place | array extracted |
+| 1 mV settling, tenfold brightening in place (project row) | at most 150 us | 173 us, unmet | tt_27C_1v80, input 4 | array extracted |
+| Wrong-way move, dim and in-place steps (project row) | at most 1 mV | 10.16 mV, unmet | tt_27C_1v80, input 4 brightened in place | array extracted |
+| Overshoot, dim and in-place steps (project row) | at most 2 mV | 2.15 mV, unmet | tt_27C_1v80, the same step | array extracted |
 | Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.4 deg | ff_70C_1v98 | array extracted |
 | Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.0 deg | ff_70C_1v98 | array extracted |
-| Output loop phase margin, one input at 1 nA | at least 45 deg | 70.8 deg | ff_70C_1v98 | array extracted |
-| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 49.7 deg | ff_70C_1v98 | array extracted |
-| Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 82.6 deg | ff_70C_1v98 | array extracted |
-| Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 51.4 deg | ff_70C_1v98, 10 nA spot | array extracted |
-| Vout error after start-up | at most 4.5 mV | 0.98 mV | ss_0C_1v62 | array extracted |
+| Output loop phase margin, one input at 1 nA | at least 45 deg | 70.7 deg | ff_70C_1v98 | array extracted |
+| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 48.5 deg | ff_70C_1v98 | array extracted |
+| Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 82.0 deg | ff_70C_1v98 | array extracted |
+| Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 51.3 deg | ff_70C_1v98, 10 nA spot | array extracted |
+| Vout error after start-up | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | array extracted |
 | Input node distance from vpd after start-up | at most 20 mV | 3.50 mV | ff_70C_1v98 | array extracted |
-| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 89.7 nA | tt_27C_1v80 | array extracted |
-| Test-mode reading, each injection | at most 4.5 mV | 0.96 mV | ss_0C_1v62 | array extracted |
-| Supply rise with each injection (project row) | at least 3 nA | 25.0 nA | ss_0C_1v62 | array extracted |
+| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 88.0 nA | tt_27C_1v80 | array extracted |
+| Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | array extracted |
+| Supply rise with each injection (project row) | at least 3 nA | 23.6 nA | ss_0C_1v62 | array extracted |
 | Largest select kick on a dark input (project row) | at most 1 mV | 0.008 mV | ff_70C_1v98 | array extracted |
 | Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | extracted |
 | Array DRC (KLayout and Magic) and LVS | clean, match | clean, match | | drawn |
-| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.014 mV | tt_27C_1v80 | model against array extracted |
+| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.015 mV | tt_27C_1v80 | model against array extracted |
 | Sequencer bench around the model, failed checks | none | 0 | one run | RTL and model in Icarus |
 | Sequencer outputs unknown after reset | none | 0 | one run | RTL in Icarus |
 | Sequencer layout, routing and antenna violations | none | 0 | one run | sky130hd, routed |
@@ -87,18 +93,15 @@ ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 | Sequencer hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast library (ff, -40 C, 1.95 V) | sky130hd, routed |
 | Planted faults | every one caught | 4 of 4, and 1 of 1 in the array | | |
 
-The records outside CI were not made again on this revision, whose circuit
-is unchanged and whose array was redrawn (selects leaving southward, the
-mirror diode at the centroid of its outputs, the detector pair turned).
-They come from commit 76a787e: `make mismatch` gives 3.37 mV at worst over
-200 samples a corner (`doc/mismatch.md`), and `make crossings`
-(`doc/crossings.md`) misses the 10 nA output margin by 0.1 degree at one
-passives crossing. `make datasheet` was not run either, so
-`doc/datasheet.md` still shows the tracking run of that commit.
-`signoff/pending` lists what is open: the two step rows, the two-way gate
-assist that is meant to close them, the trip coupling left in the cell,
-the rise in systematic error of the first step work, the integrator's time
-constant (34 to 39 us against 25 us), that crossing, and the undrawn macro.
+`make mismatch`, `make crossings` and `make oppoint` ran on commit 7245326,
+which has this revision's circuit with C2 at 26.5 um and the detector pair
+before its contacts were cut; `make datasheet` ran on commit dcd4050.
+`make mismatch` gives 2.91 mV at worst over 200 samples a corner
+(`doc/mismatch.md`), and every crossing in `doc/crossings.md` meets every
+row but the step rows. `signoff/pending` lists what is open: the step rows,
+the two-way gate assist that is meant to close them, the trip coupling
+left in the cell, the integrator's time constant (33 to 41 us against
+25 us), and the undrawn macro.
 
 The drawn array covers 321 x 147.5 um (47,347 um2, the outline that the
 layout script exports). The picture below is made from its GDS by

@@ -22,8 +22,8 @@ went from 6 to 3 um2.
 Result: the slowest 1 mV settling on the extracted array was 338 to
 362 us over the three corners with 10 ms dwells (`make test` on commit
 76a787e), against 394 to 595 us before. Since tracking also steps after a
-2 ms dwell, it is 363 to 423 us (the clean-clone `.ci/run` of commit
-31d1bdb), each the step 4 to 5 after a 2 ms dwell. It is still above the
+2 ms dwell, it is 361 to 422 us (the clean-clone `.ci/run` of commit
+dcd4050), each the step 4 to 5 after a 2 ms dwell. It is still above the
 150 us row. A cell that
 goes bright keeps its follower gate until its input has fallen about
 140 mV at 1 nA into 0.5 pF, some 70 to 100 us, and the assist of a cell

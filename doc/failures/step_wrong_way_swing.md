@@ -21,10 +21,11 @@ the mirror takes. C3 (0.5 pF) on outa holds the gate loop near 55 degrees.
 The lower devices keep 240 um2 each.
 
 Result: tracking on the extracted array (the clean-clone `.ci/run` of
-commit 31d1bdb) gives an overshoot of 0.41 mV at worst, and a wrong-way
+commit 31d1bdb) gave an overshoot of 0.41 mV at worst, and a wrong-way
 move of 2.81, 5.40 and 5.83 mV at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98,
-counted from the running extreme. The largest are the steps toward an end
-input and, at ss_0C_1v62, the step 2 to 3 after a 2 ms dwell. While both
+counted from the running extreme. With the aggregator cascodes (the
+clean-clone `.ci/run` of commit dcd4050) it is 4.24, 7.37 and 5.68 mV, the
+largest on the steps 2 to 3 after a 2 ms dwell and 6 to 7. While both
 lit cells are weak, the six dark inputs pull the centroid toward the
 middle. That part is the late arrival of the cell that goes bright, and
 stays open in `signoff/pending`.
