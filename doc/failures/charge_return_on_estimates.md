@@ -8,8 +8,9 @@ wiring on outa. On the extracted array every step up moved Vout 2.9 to
 Cause: the drawn buses put 133 fF on outa, and the cancellation follows
 outa's capacitance, so C2 was a fifth too small.
 
-Fix: C2 was swept on the extraction of the drawn array (private step
-deck, three corners) and set to 25.5 um, where the steps up and down
-move about equally. A larger C2 moves the error to the steps down, so the
-remaining 2.8 to 5.8 mV is the hand-over itself and is listed in
-`signoff/pending`.
+Fix: C2 was swept on the extraction of the drawn array (a step deck
+outside the project, three corners) and set to 25.5 um, where the steps up
+and down moved about equally. A larger C2 moves the error to the steps
+down. With the aggregator cascodes in, C2 was swept again with the
+tracking bench (`doc/failures/aggregator_drain_offset.md`) and stays at
+25.5 um; the remaining wrong-way move is listed in `signoff/pending`.
