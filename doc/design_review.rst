@@ -174,7 +174,8 @@ the faults (V5, V7 and V8) are listed in section 5.
      - medium
      - ``make mismatch`` runs 200 samples a corner on the extracted array
        and writes ``doc/mismatch.md``.
-     - that record (3.12 mV worst, ss_0C_1v62), centroid_error
+     - that record (2.91 mV worst, ss_0C_1v62, on commit 7245326),
+       centroid_error
    * - V4
      - The 10 to 90 percent time hid a wrong-way start, an overshoot and
        about 300 us to settle within 1 mV at ss.
@@ -300,9 +301,11 @@ the array extracted, unless a row says otherwise.
        mirror.
      - High
      - Mirror gate driven by a low-VT follower from outa, whose drain load
-       returns the charge of outa to outb through a 1 pF MIM; 0.5 pF on
-       outa for the gate loop. The wrong-way move is now 2.79 to 5.79 mV over the corners, largest
-       toward an end input, and the overshoot 0.17 mV; the move is open.
+       returns the charge of outa to outb through a 1.3 pF MIM; 0.5 pF
+       on outa for the gate loop. With the 2 ms dwells and reversals
+       counted, the wrong-way move is 4.24 to 7.37 mV over the corners
+       and the overshoot 0.94 mV at worst (clean-clone run of commit
+       dcd4050); the move is open.
      - step_excursion and step_overshoot (tracking), mirror_phase_margin
        (output_loop); the excursion row is in ``signoff/pending``
    * - W2
@@ -311,7 +314,8 @@ the array extracted, unless a row says otherwise.
      - High
      - Slew assist in each cell (alcent_assist) that pulls the follower
        gate to a clamp line made by follower replicas (alcent_clamp); 3 um2
-       mirror units. Settling is now 338 to 362 us, above the 150 us row.
+       mirror units. Settling is now 361 to 422 us with the 2 ms dwells
+       (clean-clone run of commit dcd4050), above the 150 us row.
      - settle_time and its goal (tracking), in ``signoff/pending``
    * - W3
      - step_time's 10 percent crossing fell after the wrong-way swing, so
@@ -327,8 +331,8 @@ the array extracted, unless a row says otherwise.
      - Medium
      - pbias diode at 8 nA, one 2/2 PMOS unit against eight in the buffer
        tail, sunk by 232 units of the ibias diode's own 1/4 unit. With the
-       assists, the gate driver and the light-scaled buffer tail the supply
-       is 89.7 nA at typical.
+       assists, the gate driver, the light-scaled buffer tail and the
+       aggregator's cascode bias the supply is 88.0 nA at typical.
      - supply_current and its goal of 100 nA; ``make crossings`` also
        runs ibias at 0.7 and 1.3 nA
    * - W5
@@ -377,18 +381,20 @@ the array extracted, unless a row says otherwise.
      - The lower devices keep 12/20 um (240 um2). Speed comes from the
        driven gate, not from smaller devices.
      - centroid_error (20 samples a corner); ``make mismatch`` (200
-       samples a corner) gives 3.37 mV at worst, at ss_0C_1v62
+       samples a corner) gives 2.91 mV at worst, at ss_0C_1v62, on
+       commit 7245326
    * - X5
      - With C_int of 2.3 pF the output loop alone needs 120 to 135 us to
        reach 1 mV.
      - Medium
      - C_int is C1 (0.29 pF) and the charge-return C2 (1.3 pF) with
-       wiring, so the integrator's time constant is 34 to 39 us, not the
+       wiring, so the integrator's time constant is 33 to 41 us, not the
        25 us planned: C2 is sized against outa, which the gate loop needs.
        The loop's crossing scales with the light, so the buffer tail
        follows it too (48 nA fixed and a copy of the gate driver's
-       current). The output margin is then 49.7 degrees or more with a
-       10 nA spot and 70.8 or more with one input at 1 nA.
+       current). The output margin is then 48.5 degrees or more with a
+       10 nA spot and 70.7 or more with one input at 1 nA (clean-clone
+       run of commit dcd4050).
      - output_phase_margin and output_phase_margin_10na (output_loop);
        the time constant is in ``signoff/pending``
 

@@ -7,7 +7,7 @@ every pair sits on its position voltage from a res_high_po divider, the other
 on Vout. The pair currents are summed on an NMOS mirror whose output node
 integrates the difference, and a unity-gain buffer inside the loop drives
 Vout, which settles at the mean of the positions weighted by the input
-currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 89.7 nA
+currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 88.0 nA
 at typical with one input lit (supply row of the run in section 2).
 A slew assist in each cell pulls the follower gate of an input that goes
 dark down to a clamp line, and the mirror gate is driven from outa with its
