@@ -45,8 +45,9 @@ the divider laid along the row.
 The table collects the spec tables of `signoff run` on `signoff/alcent.toml`
 and `signoff/alcent_array.toml` from one `.ci/run` on a clean clone of
 commit dcd4050 with an empty HOME (2026-12-23, 14 min 38 s on 8 cores
-while `make datasheet` ran beside it, exit 0; 11 min 35 s alone on the
-revision before the aggregator change). The array
+while `make datasheet` ran beside it, exit 0). The same command on a clean
+clone of commit bcefb9b, which changes only documents, took 12 min 24 s
+and ended exit 0 with the same verdicts. The array
 configuration ends SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every specification row and every planted fault passes, and
 the project rows on the step response, with their goal, stand unmet in
