@@ -476,8 +476,9 @@ assist, the case stays open with that assist in ``signoff/pending``.
 =========================================
 
 These cases were worked by hand from the plan's values before the assist
-was designed. The assist is not built, so none of them is covered by a run
-yet.
+was designed. The assist is not built, so none of its fixes is in the
+circuit. The step bench (``benches/steps.sp``) already runs the dim and
+in-place cases on the present circuit, and its rows are open.
 
 .. list-table::
    :header-rows: 1
@@ -495,8 +496,8 @@ yet.
      - High
      - A two-rate pull-up, with the gate's overrun at release under
        (band - 3.6 sigma) / kappa.
-     - Open: step_overshoot and step_excursion with the assist; the
-       100 pA step bench comes with it
+     - Open: step_overshoot and step_excursion; the 100 pA steps of the
+       step bench (dim_settle_time, 1936 us against 1000 us at typical)
    * - Z2
      - The dark-going input passes +30 mV only after 31 to 33 us, and a
        linear detector at 0.5 nA decides in about 25 us.
@@ -508,7 +509,8 @@ yet.
      - A tenfold drop of light in place drives the lit cell to the floor.
      - High
      - The pull-down is a copy of the follower's own current.
-     - Open: tenfold steps in place on inputs 1 and 4
+     - Open: tenfold steps in place on inputs 1 and 4 in the step bench
+       (steps_excursion 10.16 mV, inplace_settle_time 173 us at typical)
    * - Z4
      - A pull-up on a dark cell throws its input past the other band edge,
        and the cell can cycle every few milliseconds.

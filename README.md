@@ -139,7 +139,11 @@ pending list, and is not a sign-off. `signoff/alcent.toml` holds every row
 of the whole circuit, and `signoff/alcent_array.toml` judges the drawn array
 alone (DRC, LVS, extraction and its own centroid row).
 
-The targets below run outside CI and rewrite their records in `doc/`.
+The targets below run outside CI and rewrite their records in `doc/`. The
+times are from an idle machine on an earlier revision. On this revision
+`make mismatch` took 12.8 min, `make oppoint` 8.9 min, `make crossings`
+about 23 min and `make datasheet` 29 min, each with other runs sharing the
+cores, so they are not idle times.
 
 | Target | Record | Run time on 8 cores |
 |---|---|---|
