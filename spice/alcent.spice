@@ -26,7 +26,7 @@ xarray vdd vss in1 in2 in3 in4 in5 in6 in7
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 clamp  alcent_array
 
 * Integrator and output buffer
-xagg  vdd vss outa drive outb lift  alcent_aggregator
+xagg  vdd vss outa drive outb lift nbias  alcent_aggregator
 xbuf  vdd vss outb inn vout pbias lift  alcent_buffer
 
 * Bias and test injection

@@ -14,14 +14,16 @@ C {iopin.sym} -400 -120 0 0 {name=p3 lab=outa}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=drive}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=outb}
 C {opin.sym} -400 0 0 0 {name=p6 lab=lift}
+C {ipin.sym} -400 40 0 0 {name=p7 lab=nbias}
 T {Each side is a self-cascode. The upper device has 40 times the W/L of the lower one, which holds the lower drain near 70 mV.} -400 -880 0 0 0.2 0.2 {}
 T {At 70 mV the lower device still feels its drain, and outa sits some 0.3 V above outb, so M8 and M9 hold both upper drains} -400 -840 0 0 0.2 0.2 {}
 T {at vcas less a Vgs (about 0.27 V at tt). Without them the ratio was 0.23 percent low and Vout 0.16 mV high at every position.} -400 -800 0 0 0.2 0.2 {}
 T {M5 drives the mirror gates from outa, so outa carries only the pair drains and one small gate.} -400 -760 0 0 0.2 0.2 {}
 T {When line A falls, outa falls with it and its charge would leave outb through the mirror. The drain of M5 rises by} -400 -720 0 0 0.2 0.2 {}
 T {about as much, and C2 returns that charge to outb. C2 is set with the tracking bench on the extracted array at the three corners:} -400 -680 0 0 0.2 0.2 {}
-T {25.5 um gives the least worst wrong-way move of its steps. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -640 0 0 0.2 0.2 {}
-T {lift also biases the light-scaled tail of the buffer.} -400 -600 0 0 0.2 0.2 {}
+T {27 um gives the least worst wrong-way move of its steps. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -640 0 0 0.2 0.2 {}
+T {lift also biases the light-scaled tail of the buffer. M12 keeps about 1 nA in the driver at dim light, where its light-scaled} -400 -600 0 0 0.2 0.2 {}
+T {current alone left lift lagging outa by tens of microseconds; it halved the in-place wrong-way move at 100 pA to 1 nA.} -400 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,13 +92,13 @@ N 1120 -130 1120 -150 {lab=outb}
 C {lab_pin.sym} 1120 -150 0 1 {name=l29 lab=outb}
 N 1120 -70 1120 -50 {lab=vss}
 C {lab_pin.sym} 1120 -50 0 1 {name=l30 lab=vss}
-T {C_int is C1 and C2, about 1.7 pF} 1060 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C2 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+T {C_int is C1 and C2, about 1.8 pF} 1060 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 N 0 70 0 50 {lab=lift}
 C {lab_pin.sym} 0 50 0 1 {name=l31 lab=lift}
 N 0 130 0 150 {lab=outb}
 C {lab_pin.sym} 0 150 0 1 {name=l32 lab=outb}
-T {1.3 pF, returns the charge of outa} -60 145 0 0 0.2 0.2 {}
+T {1.5 pF, returns the charge of outa} -60 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 100 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 160 70 160 50 {lab=outa}
 C {lab_pin.sym} 160 50 0 1 {name=l33 lab=outa}
@@ -139,3 +141,12 @@ C {lab_pin.sym} 780 -300 0 0 {name=l48 lab=vcas}
 C {lab_pin.sym} 820 -270 0 1 {name=l49 lab=mirror}
 C {lab_pin.sym} 820 -300 0 1 {name=l50 lab=vss}
 T {cascode bias, vcas about 0.28 V over mirror} 740 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=M12 L=4 W=32 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -330 0 1 {name=l51 lab=mirror}
+C {lab_pin.sym} 940 -300 0 0 {name=l52 lab=nbias}
+C {lab_pin.sym} 980 -270 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 980 -300 0 1 {name=l54 lab=vss}
+T {driver floor, 32 nbias units, about 1 nA} 900 -255 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 120 {}
+B 4 -60 -20 60 140 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 T {vdd} -55 -6 0 0 0.2 0.2 {}
@@ -30,5 +30,8 @@ T {outb} -55 74 0 0 0.2 0.2 {}
 L 4 -80 100 -60 100 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=lift dir=out}
 T {lift} -55 94 0 0 0.2 0.2 {}
-T {@symname} -55 130 0 0 0.2 0.2 {}
+L 4 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=nbias dir=in}
+T {nbias} -55 114 0 0 0.2 0.2 {}
+T {@symname} -55 150 0 0 0.2 0.2 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}

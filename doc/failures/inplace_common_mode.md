@@ -17,14 +17,41 @@ from line A is missing from the B side before C2 returns it, so outb rises
 common-mode response is the wrong-way move of a step between adjacent
 inputs, where the total current dips.
 
-Tried, in a copy of the step bench with only the input 4 steps (not
-committed, so not a recorded attempt): an ideal 5 nA floor on the driver's
-current, so that lift moves within a few microseconds at dim light, with C2
-and C3 swept. The best pair, C2 at 22 um and C3 at 8 um, moved Vout 2.1 mV,
-but 4 um either way on C2 gave 8.5 to 4.6 mV, so the balance would not
-hold over corners.
+## Attempts from the committed step bench
 
-Fix: none on this revision. The charge return has to act as outa moves,
-not after the driver's current has changed, or outa must swing less with
-the total current. The rows steps_excursion, steps_overshoot and
-inplace_settle_time stay open in `signoff/pending`.
+Each attempt below ran the step bench (`signoff sim signoff/alcent.toml
+steps --corner tt_27C_1v80`, the array extracted) on a copy of the revision
+before this one, with the one change named. Attempts 4 to 10 patch the
+generated aggregator netlist of the copy, with nbias brought to the
+aggregator.
+
+| Change | dim_settle_time (us) | inplace_settle_time (us) | steps_excursion (mV) | steps_overshoot (mV) |
+|---|---|---|---|---|
+| none | 1936 | 172.9 | 10.16 | 2.15 |
+| 1. C2 22 um and C3 8 um | 1949 | 159.5 | 10.98 | 10.88 |
+| 2. driver load M6 twice as wide (driver current doubled) | 1938 | 173.9 | 5.03 | 1.77 |
+| 3. bias diode 16 units, not 32 (every nbias current doubled) | 1775 | 166.3 | 10.49 | 9.55 |
+| 4. a floor of about 1 nA on the driver, nbias on a 20/1 NMOS | 1936 | 152.7 | 6.65 | 1.14 |
+| 5. floor as 4, C2 22 um | 1953 | 174.7 | 11.36 | 1.17 |
+| 6. floor as 4, C2 24 um | 1945 | 173.0 | 7.73 | 1.15 |
+| 7. floor as 4, C2 28 um | 1919 | 178.6 | 5.61 | 1.88 |
+| 8. floor as 4, C2 22 um, C3 8 um | 1949 | 127.4 | 5.30 | 5.20 |
+| 9. floor of 80 nbias units (80/4), C2 25.5 um | 1940 | 180.6 | 7.71 | 1.14 |
+| 10. floor of 32 nbias units (32/4), C2 27 um | 1926 | 147.7 | 5.88 | 1.13 |
+
+Doubling the driver current halved the wrong-way move, but costs about
+20 nA of supply, because the driver runs at about four times line A at
+every light level. A floor of 32 nbias units (about 1 nA) gives most of that
+at dim light for 2.4 nA of supply (90.5 nA in the supply bench), where the
+driver needs it. C2 moves the balance between the steps and the corners. The
+tracking bench at the three corners put the worst wrong-way move at
+6.41 mV (ff_70C_1v98) with attempt 4, 5.59 mV (ss_0C_1v62) with attempt 7
+and 4.17 mV (ss_0C_1v62) with attempt 10.
+
+Fix: attempt 10 is built (M12 of the aggregator, C2 at 27 um).
+inplace_settle_time and steps_overshoot are met. The wrong-way move of the
+in-place brightening stays at 5.9 mV and dim_settle_time at 1926 us, on
+`signoff/pending` with these attempts. The remaining move needs the charge
+return to act as outa moves rather than after the driver's current has
+changed, and the dim settling needs a gate assist that the cell does not
+have (doc/failures/detector_speed_offset.md).

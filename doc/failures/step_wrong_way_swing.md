@@ -68,3 +68,24 @@ on its follower gate within 10 us. A detector whose output sits at a rail
 at balance and runs on a sub-nanoampere tail cannot give that
 (`doc/failures/detector_speed_offset.md`), so the row stays open with its
 best figure.
+
+## Attempts with the tracking bench
+
+Each attempt below ran the tracking bench (`signoff sim
+signoff/alcent.toml tracking --corner ...`, the array extracted) on a copy
+of the revision before this one, with a floor on the aggregator's gate
+driver patched into the generated netlist. The figures are step_excursion
+and settle_time.
+
+| Change | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
+|---|---|---|---|
+| none (the clean-clone `.ci/run` of commit dcd4050) | 4.24 mV, 392 us | 7.37 mV, 361 us | 5.68 mV, 422 us |
+| 4. floor of about 1 nA (nbias on a 20/1 NMOS), C2 25.5 um | 3.61 mV, 397 us | 2.73 mV, 365 us | 6.41 mV, 425 us |
+| 7. the same floor, C2 28 um | 3.99 mV, 391 us | 5.59 mV, 370 us | 2.64 mV, 415 us |
+| 11. the same floor, C2 27 um | not run | 4.26 mV, 364 us | 4.08 mV, 419 us |
+| 10. floor of 32 nbias units (32/4), C2 27 um | 2.87 mV, 391 us | 4.17 mV, 364 us | 4.07 mV, 419 us |
+
+The numbers follow those of the step bench in
+doc/failures/inplace_common_mode.md. Attempt 10 is built. The floor lets
+the charge-return drive follow outa at dim light, but the cell that goes
+bright still arrives late, and the settling is unchanged.
