@@ -143,6 +143,16 @@ step-deck: all
 	@grep -E '^(settle_us|excursion_mv|overshoot_mv|gate[0-9]_us)_' \
 	  $(STEP_DECK)/spec/step_nodes/$(CORNER)/run.log
 
+# Gate-assist detector candidates on a ramp, with mismatch samples
+# (make detector-ramp CORNER=ss_0C_1v62 SAMPLES=24). signoff run skips the
+# bench, since no row reads it.
+SAMPLES ?= 24
+
+.PHONY: detector-ramp
+
+detector-ramp: all
+	python3 benches/detector_table.py $(CORNER) $(SAMPLES)
+
 # ----------------------------------------------------------------------
 # Sequencer bench and flow
 # ----------------------------------------------------------------------

@@ -6,64 +6,48 @@ either side), whose trip is regenerative and decides within 10 us on a
 0.5 mV/us ramp, and which stands at about 0.5 nA a cell for both
 directions. A window needs two such comparators.
 
-Tried: one direction of the window as a hysteresis comparator, an NMOS pair
-on sense and vpd with PMOS diode loads and a cross-coupled PMOS pair beside
-them, the cross pair twice the diode width (built-in trip near -15 mV), its
-tail an ideal current. The trip is where the two drains cross. Each ramp starts 30 mV above vpd
-and falls 70 mV. The static trip comes from a ramp of 0.005 mV/us, the
-decision time from a ramp of 0.5 mV/us measured from the static trip ("over"
-where the ramp ended first), and the offset from 24 mismatch
-draws of the slow ramp (seeds 1 to 24). The deck is below, run with the
-tt_27C_1v80 model set that signoff writes and `.option gmin=1e-15
-abstol=1e-15`.
+Each candidate is one direction of the window as a hysteresis comparator:
+an NMOS pair on sense and vpd with PMOS diode loads and a cross-coupled
+PMOS pair beside them, the cross device on the sense side twice the diode
+(built-in trip below vpd). The trip is where the two drains cross. The
+bench is benches/detector_ramp.sp, run by `make detector-ramp CORNER=...
+SAMPLES=24`. It takes the static trip from a ramp of 0.005 mV/us and the
+decision time from a ramp of 0.5 mV/us, counted from the instant the ramp
+passes that sample's static trip. The tail is a bench current, standing in
+for a copy of the follower's current in the third candidate.
 
-The table gives what each size did.
+## Attempts from the committed bench
 
-| Loads W/L (um) | Pair W/L (um) | Tail | Decision | Trip sigma | Six sigma |
+Each attempt below is one candidate of `make detector-ramp` with 24
+mismatch samples (seeds 1 to 24) at the corner named, on this revision.
+The six-sigma figure is the detector's own, before the op-amp's offset is
+added.
+
+| Attempt | Corner | Trip mean (mV) | Trip sigma (mV) | Six sigma (mV) | Slowest decision (us) |
 |---|---|---|---|---|---|
-| 0.42/0.5 | 1/1 | 100 pA | 15.2 us | 12.7 mV | 76 mV |
-| 1/1 | 2/2 | 100 pA | over 68 us | 6.7 mV | 40 mV |
-| 1/1 | 2/2 | 200 pA | 64.2 us | not run | |
-| 2/2 | 4/4 | 200 pA | over 60 us | 3.9 mV | 23 mV |
+| 1. small: 0.42/0.5 loads, 1/1 pair, 100 pA tail | tt_27C_1v80 | -19.2 | 12.7 | 76.0 | 53.2 |
+| 1. the same | ss_0C_1v62 | -19.2 | 12.1 | 72.8 | 40.5 |
+| 1. the same | ff_70C_1v98 | -19.0 | 12.7 | 76.2 | 56.8 |
+| 2. large: 2/2 loads, 4/4 pair, 200 pA tail | tt_27C_1v80 | -7.1 | 4.6 | 27.5 | 212.6 |
+| 2. the same | ss_0C_1v62 | -7.0 | 4.3 | 26.1 | 222.7 |
+| 2. the same | ff_70C_1v98 | -7.0 | 4.8 | 28.8 | 194.6 |
+| 3. scaled: 1/1 loads, 4/4 pair, 1.5 nA tail (five times a 300 pA follower) | tt_27C_1v80 | -3.0 | 4.5 | 26.9 | 27.9 |
+| 3. the same | ss_0C_1v62 | -2.2 | 4.2 | 25.1 | 28.6 |
+| 3. the same | ff_70C_1v98 | -4.4 | 4.8 | 28.6 | 26.4 |
 
 Cause: at these currents the latch's time constant is its node capacitance
 over I/(n UT), and the trip offset falls only as the square root of the
-device area that sets that capacitance. Only the smallest devices decided
-near 10 us, with a sigma five times too large. A sigma of 2.5 mV needs about
-seven times the area of the second row, and so about seven times the current
-of a latch that is already several times too slow, against 0.5 nA for both
-directions. A preamplifier does not help at these currents, because its gain
-bandwidth is the same gm / C.
+device area that sets that capacitance. The product of decision time,
+offset variance and tail current is 850 to 900 us mV2 nA in each of the
+three attempts at tt_27C_1v80, where 10 us, a sigma of 2.5 mV and 0.25 nA
+for each direction give about 16, some fifty times less. A
+tail that scales with the follower's current (attempt 3) pays only while
+the cell carries light, and still decides in 26 to 29 us with a six-sigma
+band of 25 to 29 mV. It helps only the pull-down, because the cell that
+goes bright carries the dark current when it must decide. A preamplifier
+does not help, because its gain bandwidth is the same gm / C.
 
-Result: the two-way assist is not built on this revision. The detector's
-band, decision time or standing current must be relaxed, or a different
-sensing principle found (for instance one whose offset is trimmed or
-cancelled), before the cell is redrawn. The step rows stay open in
-`signoff/pending` with the assist.
-
-The runs were made in a scratch folder with this deck, the sizes and the
-ramp edited for each row; they are not a recorded attempt on a step row.
-
-```
-hysteresis comparator on a ramp
-.include <signoff's tt_27C_1v80 model lines>
-.option gmin=1e-15 abstol=1e-15
-.temp 27
-.param wl=1 ll=1 beta=2 wi=2 li=2 it=100p
-vdd vdd 0 1.8
-vpd vpd 0 0.5
-vs sense 0 pwl(0 0.53 10u 0.53 150u 0.46)
-xma a sense tail 0 sky130_fd_pr__nfet_01v8 w={wi} l={li}
-xmb b vpd tail 0 sky130_fd_pr__nfet_01v8 w={wi} l={li}
-itail tail 0 {it}
-xpa a a vdd vdd sky130_fd_pr__pfet_01v8 w={wl} l={ll}
-xpb b b vdd vdd sky130_fd_pr__pfet_01v8 w={wl} l={ll}
-xpc a b vdd vdd sky130_fd_pr__pfet_01v8 w={wl*beta} l={ll}
-xpd b a vdd vdd sky130_fd_pr__pfet_01v8 w={wl} l={ll}
-.control
-tran 0.035u 150u
-meas tran tflip when v(a)=v(b) cross=1
-meas tran vflip find v(sense) at=tflip
-.endc
-.end
-```
+Result: the two-way assist is not built. The detector's band, decision time
+or standing current would have to be relaxed, or a sensing principle found
+whose offset is cancelled, before the cell is redrawn. The step rows stay
+open in `signoff/pending` with the assist.
