@@ -134,6 +134,17 @@ limit, and each is covered by the rows already listed.
        7.40, 7.37 and 9.02 mV at 24.5, 25.5 and 26.5 um, against 5.83 mV
        without the cascodes.
      - step_excursion (open)
+   * - A floor of 40 nbias units (about 1.2 nA) on the mirror-gate
+       driver, and C2 at 27 um
+     - The driver's current scales with line A, so at 100 pA the
+       charge-return drive lagged outa and a tenfold brightening in place
+       moved Vout 10.16 mV. With the floor the step bench gives 5.94 mV,
+       the in-place settling 146.4 us and the overshoot 1.13 mV, and the
+       tracking bench's worst wrong-way move falls to 4.78 mV, for 2.4 nA
+       of supply (fifteen attempts in the failure note on the in-place
+       step).
+     - steps_excursion (open), inplace_settle_time, steps_overshoot,
+       step_excursion (open), supply_current
 
 3. Review after the first landing
 =================================
@@ -387,7 +398,7 @@ the array extracted, unless a row says otherwise.
      - With C_int of 2.3 pF the output loop alone needs 120 to 135 us to
        reach 1 mV.
      - Medium
-     - C_int is C1 (0.29 pF) and the charge-return C2 (1.3 pF) with
+     - C_int is C1 (0.29 pF) and the charge-return C2 (1.46 pF) with
        wiring, so the integrator's time constant is 33 to 41 us, not the
        25 us planned: C2 is sized against outa, which the gate loop needs.
        The loop's crossing scales with the light, so the buffer tail
@@ -497,20 +508,24 @@ in-place cases on the present circuit, and its rows are open.
      - A two-rate pull-up, with the gate's overrun at release under
        (band - 3.6 sigma) / kappa.
      - Open: step_overshoot and step_excursion; the 100 pA steps of the
-       step bench (dim_settle_time, 1936 us against 1000 us at typical)
+       step bench (dim_settle_time, 1925 us against 1000 us at typical)
    * - Z2
      - The dark-going input passes +30 mV only after 31 to 33 us, and a
        linear detector at 0.5 nA decides in about 25 us.
      - High
      - A regenerative trip on a band of about 15 mV, with a 40 us dead
        time in the budget.
-     - Open: a one-cell ramp bench of the assist comes with it
+     - Open: ``make detector-ramp`` runs three detector candidates with
+       24 mismatch samples a corner. None reached the band and the
+       decision time together (six sigma 25 to 76 mV, 26 to 223 us), so
+       the assist and its ramp row are not built.
    * - Z3
      - A tenfold drop of light in place drives the lit cell to the floor.
      - High
      - The pull-down is a copy of the follower's own current.
      - Open: tenfold steps in place on inputs 1 and 4 in the step bench
-       (steps_excursion 10.16 mV, inplace_settle_time 173 us at typical)
+       (steps_excursion 5.94 mV at typical; inplace_settle_time and
+       steps_overshoot met with the driver floor)
    * - Z4
      - A pull-up on a dark cell throws its input past the other band edge,
        and the cell can cycle every few milliseconds.

@@ -22,7 +22,7 @@ T {M5 drives the mirror gates from outa, so outa carries only the pair drains an
 T {When line A falls, outa falls with it and its charge would leave outb through the mirror. The drain of M5 rises by} -400 -720 0 0 0.2 0.2 {}
 T {about as much, and C2 returns that charge to outb. C2 is set with the tracking bench on the extracted array at the three corners:} -400 -680 0 0 0.2 0.2 {}
 T {27 um gives the least worst wrong-way move of its steps. The drive pin is joined to outa at the top level and opened by the loop bench.} -400 -640 0 0 0.2 0.2 {}
-T {lift also biases the light-scaled tail of the buffer. M12 keeps about 1 nA in the driver at dim light, where its light-scaled} -400 -600 0 0 0.2 0.2 {}
+T {lift also biases the light-scaled tail of the buffer. M12 keeps about 1.2 nA in the driver at dim light, where its light-scaled} -400 -600 0 0 0.2 0.2 {}
 T {current alone left lift lagging outa by tens of microseconds; it halved the in-place wrong-way move at 100 pA to 1 nA.} -400 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M2 L=1 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +141,7 @@ C {lab_pin.sym} 780 -300 0 0 {name=l48 lab=vcas}
 C {lab_pin.sym} 820 -270 0 1 {name=l49 lab=mirror}
 C {lab_pin.sym} 820 -300 0 1 {name=l50 lab=vss}
 T {cascode bias, vcas about 0.28 V over mirror} 740 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=M12 L=4 W=32 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 -300 0 0 {name=M12[39:0] L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,4 +149,4 @@ C {lab_pin.sym} 980 -330 0 1 {name=l51 lab=mirror}
 C {lab_pin.sym} 940 -300 0 0 {name=l52 lab=nbias}
 C {lab_pin.sym} 980 -270 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 980 -300 0 1 {name=l54 lab=vss}
-T {driver floor, 32 nbias units, about 1 nA} 900 -255 0 0 0.2 0.2 {}
+T {driver floor, 40 nbias units of 1/4, about 1.2 nA} 900 -255 0 0 0.2 0.2 {}

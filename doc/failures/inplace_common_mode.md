@@ -21,9 +21,10 @@ inputs, where the total current dips.
 
 Each attempt below ran the step bench (`signoff sim signoff/alcent.toml
 steps --corner tt_27C_1v80`, the array extracted) on a copy of the revision
-before this one, with the one change named. Attempts 4 to 10 patch the
+before this one, with the one change named. Attempts 4 to 15 patch the
 generated aggregator netlist of the copy, with nbias brought to the
-aggregator.
+aggregator. From attempt 11 on, the floor is made of the 1/4 unit of
+the nbias diode, so that its current follows that unit at every corner.
 
 | Change | dim_settle_time (us) | inplace_settle_time (us) | steps_excursion (mV) | steps_overshoot (mV) |
 |---|---|---|---|---|
@@ -38,19 +39,26 @@ aggregator.
 | 8. floor as 4, C2 22 um, C3 8 um | 1949 | 127.4 | 5.30 | 5.20 |
 | 9. floor of 80 nbias units (80/4), C2 25.5 um | 1940 | 180.6 | 7.71 | 1.14 |
 | 10. floor of 32 nbias units (32/4), C2 27 um | 1926 | 147.7 | 5.88 | 1.13 |
+| 11. floor of 32 unit devices (1/4 each), C2 27 um | 1925 | 155.6 | 6.38 | 1.13 |
+| 12. floor of 36 unit devices, C2 27 um | 1925 | 142.0 | 6.14 | 1.13 |
+| 13. floor of 40 unit devices, C2 27 um | 1925 | 146.4 | 5.94 | 1.13 |
+| 14. floor of 32 unit devices, C2 28 um | 1919 | 188.4 | 6.06 | 2.58 |
+| 15. floor of 40 unit devices, C2 28 um | 1918 | 178.4 | 5.60 | 1.88 |
 
 Doubling the driver current halved the wrong-way move, but costs about
 20 nA of supply, because the driver runs at about four times line A at
-every light level. A floor of 32 nbias units (about 1 nA) gives most of that
-at dim light for 2.4 nA of supply (90.5 nA in the supply bench), where the
-driver needs it. C2 moves the balance between the steps and the corners. The
+every light level. A floor of about 1 nA gives most of that at dim light,
+where the driver needs it, for 2.4 nA of supply (90.4 nA in the supply
+bench with 40 units). C2 moves the balance between the steps and the corners. The
 tracking bench at the three corners put the worst wrong-way move at
-6.41 mV (ff_70C_1v98) with attempt 4, 5.59 mV (ss_0C_1v62) with attempt 7
-and 4.17 mV (ss_0C_1v62) with attempt 10.
+6.41 mV (ff_70C_1v98) with attempt 4, 5.59 mV (ss_0C_1v62) with attempt 7,
+4.17 mV (ss_0C_1v62) with attempt 10 and 4.78 mV (ss_0C_1v62) with
+attempt 13.
 
-Fix: attempt 10 is built (M12 of the aggregator, C2 at 27 um).
-inplace_settle_time and steps_overshoot are met. The wrong-way move of the
-in-place brightening stays at 5.9 mV and dim_settle_time at 1926 us, on
+Fix: attempt 13 is built (M12 of the aggregator, 40 units of 1/4, and C2
+at 27 um). inplace_settle_time and steps_overshoot are met, though the
+settling lies within 4 us of its row. The wrong-way move of the in-place
+brightening stays at 5.9 mV and dim_settle_time at 1925 us, on
 `signoff/pending` with these attempts. The remaining move needs the charge
 return to act as outa moves rather than after the driver's current has
 changed, and the dim settling needs a gate assist that the cell does not
