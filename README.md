@@ -158,6 +158,7 @@ cores, so they are not idle times.
 | `make sequencer-flow` | the sequencer through the flow, `build/flow/` | about 1 min |
 | `make check-measure` | measurement scripts against `tests/cases/` | about 15 s |
 | `make step-deck CORNER=...` | three steps with the inputs, A and B lines and gates of cells 5 to 7 saved, `build/step_deck/` | about 30 s |
+| `make detector-ramp CORNER=... SAMPLES=24` | trip spread and decision time of three gate-assist detector candidates, printed | about 10 s |
 
 ## 4. Bench interface
 
@@ -168,7 +169,7 @@ Every bench drives the IP with the values below.
 | vdd | 1.62 to 1.98 V | supply |
 | vref_lo, vref_hi | 0.355 V, 0.445 V through 1 kohm | divider ends, positions 355 to 445 mV on a 15 mV pitch |
 | vpd | 0.50 V through 1 kohm | photodiode bias, and sink of the clamp line (about 0.5 nA) |
-| ibias | 1.0 nA into the pin | op-amp and assist tails (31 pA units), clamp line (0.5 nA) and buffer tail (48 nA, plus a copy of the mirror driver's current) |
+| ibias | 1.0 nA into the pin | op-amp and assist tails (31 pA units), clamp line (0.5 nA), mirror driver floor (40 units, about 1.2 nA) and buffer tail (48 nA, plus a copy of the mirror driver's current) |
 | itest | 1.0 nA into the pin | injected test current |
 | in1..in7 | current source and 0.5 pF | 1 nA bright, 10 pA dark |
 | sel1..sel7, idle | 0 or vdd | test selects, from the sequencer through sky130_fd_sc_hd__buf_2 |

@@ -35,24 +35,24 @@ typical corner alone are left out, the ibias crossings included.
 
 | Row | Bench | Limit | ss_70C_1v62 | ff_0C_1v98 | ff_70C_1v62 | ss_0C_1v62_rclow | ff_70C_1v98_rchigh | tt_27C_1v80_ibias0n7 | tt_27C_1v80_ibias1n3 |
 |---|---|---|---|---|---|---|---|---|---|
-| centroid_error | centroid | at most 4.5 mV | 2.03 | 2.232 | 2.04 | 2.257 | 2.058 | 2.125 | 2.125 |
+| centroid_error | centroid | at most 4.5 mV | 2.029 | 2.231 | 2.04 | 2.256 | 2.057 | 2.125 | 2.125 |
 | monotonic | centroid | at least 0.001 mV | 13.71 | 13.69 | 13.71 | 13.68 | 13.7 | 13.71 | 13.71 |
-| tracking | tracking | at most 4.5 mV | 0.7354 | 0.7954 | 0.7462 | 0.8066 | 0.7618 | 0.7265 | 0.7344 |
-| step_time | tracking | at most 350 us | 280.6 | 192.8 | 225.1 | 194.2 | 288.2 | 232.5 | 224.3 |
-| phase_margin | input_loop | at least 45 deg | 63.92 | 59.48 | 59.46 | 59.33 | 64.01 | 67.94 | 56.76 |
-| output_phase_margin | output_loop | at least 45 deg | 77.04 | 77.53 | 72.01 | 76.49 | 77.84 | 74.15 | 80.69 |
-| buffer_phase_margin | output_loop | at least 45 deg | 83.27 | 82.19 | 82.23 | 82.72 | 82.81 | 82.84 | 82.82 |
-| startup | startup | at most 4.5 mV | 0.7275 | 0.7743 | 0.7276 | 0.7909 | 0.7481 | 0.7264 | 0.7263 |
+| tracking | tracking | at most 4.5 mV | 0.7356 | 0.7956 | 0.7463 | 0.807 | 0.762 | 0.7268 | 0.7346 |
+| step_time | tracking | at most 350 us | 282.2 | 211.3 | 226.3 | 231.8 | 289.3 | 234.4 | 240.1 |
+| phase_margin | input_loop | at least 45 deg | 63.93 | 59.48 | 59.47 | 59.34 | 64.02 | 67.95 | 56.76 |
+| output_phase_margin | output_loop | at least 45 deg | 77.49 | 77.72 | 72.59 | 76.71 | 78.26 | 74.87 | 80.61 |
+| buffer_phase_margin | output_loop | at least 45 deg | 84.26 | 83.09 | 83.72 | 83.73 | 83.77 | 83.99 | 83.33 |
+| startup | startup | at most 4.5 mV | 0.7279 | 0.7747 | 0.7279 | 0.7915 | 0.7485 | 0.7267 | 0.7268 |
 | startup_inputs | startup | at most 20 mV | 1.425 | 2.002 | 1.769 | 0.8347 | 3.498 | 1.584 | 1.474 |
-| step_excursion | tracking | at most 1 mV | 2.844 (missed) | 9.056 (missed) | 4.296 (missed) | 7.846 (missed) | 2.994 (missed) | 5.34 (missed) | 6.131 (missed) |
-| step_overshoot | tracking | at most 2 mV | 0.334 | 1.749 | 0.3695 | 1.135 | 0.3638 | 0.3356 | 0.3871 |
-| settle_time | tracking | at most 150 us | 437.8 (missed) | 357.8 (missed) | 413.4 (missed) | 360.8 (missed) | 431.9 (missed) | 429.7 (missed) | 424.7 (missed) |
-| mirror_phase_margin | output_loop | at least 45 deg | 61.46 | 55.28 | 57.75 | 55.79 | 61.39 | 57.53 | 59.77 |
-| mirror_phase_margin_10na | output_loop | at least 45 deg | 54.55 | 50.6 | 52.21 | 52.07 | 53.75 | 53.22 | 51.88 |
-| output_phase_margin_10na | output_loop | at least 45 deg | 56.61 | 47.17 | 50.29 | 46.16 | 57.67 | 50.35 | 54.26 |
-| buffer_phase_margin_10na | output_loop | at least 45 deg | 86.18 | 85.85 | 84.5 | 85.26 | 86.14 | 86.34 | 86.13 |
+| step_excursion | tracking | at most 1 mV | 2.871 (missed) | 4.105 (missed) | 4.388 (missed) | 3.4 (missed) | 2.576 (missed) | 3.434 (missed) | 2.435 (missed) |
+| step_overshoot | tracking | at most 2 mV | 0.3336 | 0.3472 | 0.3691 | 0.3312 | 0.3632 | 0.3352 | 0.3865 |
+| settle_time | tracking | at most 150 us | 438.3 (missed) | 357.8 (missed) | 414.4 (missed) | 363.5 (missed) | 432.3 (missed) | 429.9 (missed) | 427.9 (missed) |
+| mirror_phase_margin | output_loop | at least 45 deg | 61.7 | 55.68 | 58.03 | 56.22 | 61.6 | 57.91 | 60.01 |
+| mirror_phase_margin_10na | output_loop | at least 45 deg | 54.71 | 50.62 | 52.35 | 52.1 | 53.91 | 53.27 | 52.01 |
+| output_phase_margin_10na | output_loop | at least 45 deg | 57.91 | 48.47 | 51.6 | 47.43 | 58.98 | 51.65 | 55.57 |
+| buffer_phase_margin_10na | output_loop | at least 45 deg | 86.69 | 86.6 | 85.14 | 86 | 86.64 | 87.03 | 86.7 |
 | phase_margin_10na | input_loop | at least 45 deg | 88.51 | 87.86 | 88.08 | 87.87 | 88.5 | 88.28 | 88.15 |
-| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 437.8 | 357.8 | 413.4 | 360.8 | 431.9 | 429.7 | 424.7 |
+| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 438.3 | 357.8 | 414.4 | 363.5 | 432.3 | 429.9 | 427.9 |
 
 ## 3. Runs
 
