@@ -399,7 +399,7 @@ the array extracted, unless a row says otherwise.
        reach 1 mV.
      - Medium
      - C_int is C1 (0.29 pF) and the charge-return C2 (1.46 pF) with
-       wiring, so the integrator's time constant is 33 to 41 us, not the
+       wiring, so the integrator's time constant is 36 to 42 us, not the
        25 us planned: C2 is sized against outa, which the gate loop needs.
        The loop's crossing scales with the light, so the buffer tail
        follows it too (48 nA fixed and a copy of the gate driver's

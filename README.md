@@ -7,13 +7,15 @@ every pair sits on its position voltage from a res_high_po divider, the other
 on Vout. The pair currents are summed on an NMOS mirror whose output node
 integrates the difference, and a unity-gain buffer inside the loop drives
 Vout, which settles at the mean of the positions weighted by the input
-currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 88.0 nA
+currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 90.4 nA
 at typical with one input lit (supply row of the run in section 2).
 A slew assist in each cell pulls the follower gate of an input that goes
 dark down to a clamp line, and the mirror gate is driven from outa with its
 charge returned to the integrating node. A step between adjacent inputs
-still moves Vout the wrong way by up to 7.4 mV and settles within 1 mV in
-361 to 422 us (section 2), against the project's 1 mV and 150 us.
+still moves Vout the wrong way by up to 4.8 mV and settles within 1 mV in
+364 to 420 us (section 2), against the project's 1 mV and 150 us. A floor
+of about 1.2 nA on the mirror-gate driver keeps the charge return in step
+with outa at dim light.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
 by a SystemVerilog sequencer on a tester strobe. The seven cells and the
 divider are drawn in Magic as one array, with the pairs interdigitated and
@@ -44,10 +46,8 @@ the divider laid along the row.
 
 The table collects the spec tables of `signoff run` on `signoff/alcent.toml`
 and `signoff/alcent_array.toml` from one `.ci/run` on a clean clone of
-commit dcd4050 with an empty HOME (2026-12-23, 14 min 38 s on 8 cores
-while `make datasheet` ran beside it, exit 0). The same command on a clean
-clone of commit bcefb9b, which changes only documents, took 12 min 24 s
-and ended exit 0 with the same verdicts. The array
+commit 3a1a4d6 with an empty HOME (2026-12-23, 12 min 29 s on 8 cores,
+exit 0). The array
 configuration ends SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every specification row and every planted fault passes, and
 the project rows on the step response, with their goal, stand unmet in
@@ -64,23 +64,23 @@ ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 | Least step between adjacent positions | at least 0.001 mV | 13.69 mV | ss_0C_1v62 | array extracted |
 | Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.73 mV | tt_27C_1v80 | array extracted |
 | Settled tracking error, every corner | at most 4.5 mV | 0.79 mV | ss_0C_1v62 | array extracted |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 270 us | ff_70C_1v98 | array extracted |
-| Wrong-way move after a step (project row) | at most 1 mV | 7.37 mV, unmet | ss_0C_1v62, step 2 to 3 after a 2 ms dwell | array extracted |
-| Overshoot after a step (project row) | at most 2 mV | 0.94 mV | ss_0C_1v62 | array extracted |
-| 1 mV settling (project row, goal 100 us) | at most 150 us | 422 us, unmet | ff_70C_1v98, step 4 to 5 after a 2 ms dwell | array extracted |
-| 1 mV settling, 100 pA spot and tenfold dimming (project row) | at most 1000 us | 1936 us, unmet | tt_27C_1v80, input 4 dimmed in place | array extracted |
-| 1 mV settling, tenfold brightening in place (project row) | at most 150 us | 173 us, unmet | tt_27C_1v80, input 4 | array extracted |
-| Wrong-way move, dim and in-place steps (project row) | at most 1 mV | 10.16 mV, unmet | tt_27C_1v80, input 4 brightened in place | array extracted |
-| Overshoot, dim and in-place steps (project row) | at most 2 mV | 2.15 mV, unmet | tt_27C_1v80, the same step | array extracted |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 275 us | ff_70C_1v98 | array extracted |
+| Wrong-way move after a step (project row) | at most 1 mV | 4.78 mV, unmet | ss_0C_1v62 | array extracted |
+| Overshoot after a step (project row) | at most 2 mV | 0.40 mV | ff_70C_1v98 | array extracted |
+| 1 mV settling (project row, goal 100 us) | at most 150 us | 420 us, unmet | ff_70C_1v98 | array extracted |
+| 1 mV settling, 100 pA spot and tenfold dimming (project row) | at most 1000 us | 1925 us, unmet | tt_27C_1v80, input 4 dimmed in place | array extracted |
+| 1 mV settling, tenfold brightening in place (project row) | at most 150 us | 146 us | tt_27C_1v80, input 4 | array extracted |
+| Wrong-way move, dim and in-place steps (project row) | at most 1 mV | 5.94 mV, unmet | tt_27C_1v80, input 4 brightened in place | array extracted |
+| Overshoot, dim and in-place steps (project row) | at most 2 mV | 1.13 mV | tt_27C_1v80, the same step | array extracted |
 | Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.4 deg | ff_70C_1v98 | array extracted |
 | Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.0 deg | ff_70C_1v98 | array extracted |
-| Output loop phase margin, one input at 1 nA | at least 45 deg | 70.7 deg | ff_70C_1v98 | array extracted |
-| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 48.5 deg | ff_70C_1v98 | array extracted |
-| Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 82.0 deg | ff_70C_1v98 | array extracted |
-| Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 51.3 deg | ff_70C_1v98, 10 nA spot | array extracted |
+| Output loop phase margin, one input at 1 nA | at least 45 deg | 73.5 deg | ff_70C_1v98 | array extracted |
+| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 52.4 deg | ff_70C_1v98 | array extracted |
+| Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 83.4 deg | ff_70C_1v98 | array extracted |
+| Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 51.8 deg | ff_70C_1v98, 10 nA spot | array extracted |
 | Vout error after start-up | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | array extracted |
 | Input node distance from vpd after start-up | at most 20 mV | 3.50 mV | ff_70C_1v98 | array extracted |
-| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 88.0 nA | tt_27C_1v80 | array extracted |
+| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 90.4 nA | tt_27C_1v80 | array extracted |
 | Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | array extracted |
 | Supply rise with each injection (project row) | at least 3 nA | 23.6 nA | ss_0C_1v62 | array extracted |
 | Largest select kick on a dark input (project row) | at most 1 mV | 0.008 mV | ff_70C_1v98 | array extracted |
@@ -94,15 +94,18 @@ ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 | Sequencer hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast library (ff, -40 C, 1.95 V) | sky130hd, routed |
 | Planted faults | every one caught | 4 of 4, and 1 of 1 in the array | | |
 
-`make mismatch`, `make crossings` and `make oppoint` ran on commit 7245326,
-which has this revision's circuit with C2 at 26.5 um and the detector pair
-before its contacts were cut; `make datasheet` ran on commit dcd4050.
-`make mismatch` gives 2.91 mV at worst over 200 samples a corner
-(`doc/mismatch.md`), and every crossing in `doc/crossings.md` meets every
-row but the step rows. `signoff/pending` lists what is open: the step rows,
-the two-way gate assist that is meant to close them, the trip coupling
-left in the cell, the integrator's time constant (33 to 41 us against
-25 us), and the undrawn macro.
+`make mismatch` and `make crossings` ran on the circuit of commit 3a1a4d6,
+with other runs sharing the cores. `make mismatch` gives 2.91 mV at worst
+over 200 samples a corner (`doc/mismatch.md`), and every crossing in
+`doc/crossings.md` meets every row but the step rows. `make oppoint` and
+`make datasheet` were not rerun on the driver floor: `doc/operating_point.md`
+comes from commit 7245326 and `doc/datasheet.md` from commit dcd4050, so
+their supply and step figures are those of the circuit before the floor.
+`signoff/pending` lists what is open: the step rows, the two-way gate
+assist that is meant to close them (three detector candidates of
+`make detector-ramp` fell short), the trip coupling left in the cell, the
+integrator's time constant (36 to 42 us against 25 us), and the undrawn
+macro.
 
 The drawn array covers 321 x 147.5 um (47,347 um2, the outline that the
 layout script exports). The picture below is made from its GDS by
