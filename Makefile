@@ -153,6 +153,20 @@ SAMPLES ?= 24
 detector-ramp: all
 	python3 benches/detector_table.py $(CORNER) $(SAMPLES)
 
+# Output-stage blocks, each drawn alone into build/blocks/BLOCK; the
+# macro script that places them with the array is not written yet
+BLOCKS := aggregator buffer injector bias clamp
+
+.PHONY: blocks
+
+blocks:
+	@for block in $(BLOCKS); do \
+	  rm -rf build/blocks/$$block && mkdir -p build/blocks/$$block && \
+	  ( cd build/blocks/$$block && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/alcent_$$block.tcl >magic.log 2>&1 ) || { cat build/blocks/$$block/magic.log; exit 1; }; \
+	  test -s build/blocks/$$block/alcent_$$block.gds || { echo "no layout of $$block"; exit 1; }; \
+	done
+
 # ----------------------------------------------------------------------
 # Sequencer bench and flow
 # ----------------------------------------------------------------------
