@@ -161,6 +161,7 @@ cores, so they are not idle times.
 | `make sequencer-flow` | the sequencer through the flow, `build/flow/` | about 1 min |
 | `make check-measure` | measurement scripts against `tests/cases/` | about 15 s |
 | `make step-deck CORNER=...` | three steps with the inputs, A and B lines and gates of cells 5 to 7 saved, `build/step_deck/` | about 30 s |
+| `make blocks` | the five output-stage blocks drawn alone, `build/blocks/` (not yet placed in a macro) | about 10 s |
 | `make detector-ramp CORNER=... SAMPLES=24` | trip spread and decision time of three gate-assist detector candidates, printed | about 10 s |
 
 ## 4. Bench interface
@@ -185,7 +186,7 @@ Every bench drives the IP with the values below.
 |---|---|
 | `xschem/` | leaf schematics and symbols |
 | `spice/` | alcent_cell, alcent_array and the top levels alcent_core and alcent |
-| `layout/` | library of drawing primitives, Magic script of alcent_array (which exports its buses, pins, MIM boxes and outline), picture generator |
+| `layout/` | library of drawing primitives, Magic script of alcent_array (which exports its buses, pins, MIM boxes and outline), Magic scripts of the five output-stage blocks, picture generator |
 | `rtl/` | alcent_sequencer.sv |
 | `model/` | real-number model alcent.sv and its block-run decks |
 | `tb/` | d_cosim wrapper, self-checking bench and reset test of the sequencer |
