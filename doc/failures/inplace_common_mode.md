@@ -63,3 +63,12 @@ brightening stays at 5.9 mV and dim_settle_time at 1925 us, on
 return to act as outa moves rather than after the driver's current has
 changed, and the dim settling needs a gate assist that the cell does not
 have (doc/failures/detector_speed_offset.md).
+
+Vout of the clean-clone run of commit 3a1a4d6 (steps_vout.txt of the step
+bench at tt_27C_1v80, read at 20 us and 200 us intervals) shows the
+remaining shapes. The in-place brightening of input 4 rises 5.2 mV at 80
+to 100 us, turns, dips 0.6 mV below its final value at 180 us and is
+within 0.1 mV by 260 us. The dimming of input 4 in place drifts 1.3 mV up
+over 1.4 ms and returns at about 0.5 mV/ms, which is the 1925 us of
+dim_settle_time. The 100 pA spot stepped from 3 to 4 moves 0.2 mV the
+wrong way and then still creeps by 1.4 mV between 1 and 3 ms.

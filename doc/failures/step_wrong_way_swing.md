@@ -82,12 +82,12 @@ and settle_time.
 | none (the clean-clone `.ci/run` of commit dcd4050) | 4.24 mV, 392 us | 7.37 mV, 361 us | 5.68 mV, 422 us |
 | 4. floor of about 1 nA (nbias on a 20/1 NMOS), C2 25.5 um | 3.61 mV, 397 us | 2.73 mV, 365 us | 6.41 mV, 425 us |
 | 7. the same floor, C2 28 um | 3.99 mV, 391 us | 5.59 mV, 370 us | 2.64 mV, 415 us |
-| 11. the same floor, C2 27 um | not run | 4.26 mV, 364 us | 4.08 mV, 419 us |
 | 10. floor of 32 nbias units (32/4), C2 27 um | 2.87 mV, 391 us | 4.17 mV, 364 us | 4.07 mV, 419 us |
 | 12. floor of 36 unit devices (1/4 each), C2 27 um | 3.08 mV, 390 us | 5.21 mV, 364 us | 4.09 mV, 419 us |
 | 13. floor of 40 unit devices, C2 27 um | 2.93 mV, 391 us | 4.78 mV, 364 us | 4.17 mV, 420 us |
+| 16. floor as 4, C2 27 um (tracking only) | not run | 4.26 mV, 364 us | 4.08 mV, 419 us |
 
-The numbers follow those of the step bench in
+Attempts 4 to 13 carry the numbers of the step bench in
 doc/failures/inplace_common_mode.md. Attempt 13 is built. The floor lets
 the charge-return drive follow outa at dim light, but the cell that goes
 bright still arrives late, and the settling is unchanged.
