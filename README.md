@@ -51,7 +51,7 @@ exit 0). The array
 configuration ends SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every specification row and every planted fault passes, and
 the project rows on the step response, with their goal, stand unmet in
-`signoff/pending`. Later commits change only comments and documents.
+`signoff/pending`. Later commits change documents and add the output-stage block scripts with `make blocks`, which no configuration uses yet; the same command on a clean clone of commit a271883 ended exit 0 in 10 min 51 s with the same verdicts.
 The seven cells and the divider run on their C-only extraction in every
 bench; the aggregator, buffer, bias, clamp line and injector are not drawn
 and run from their schematics, so signoff labels the whole-circuit rows as
