@@ -53,8 +53,8 @@ SIGNOFF OPEN: every specification row and every planted fault passes, and
 the project rows on the step response, with their goal, stand unmet in
 `signoff/pending`. Later commits change documents and add the output-stage block scripts with `make blocks`, which no configuration uses yet; the same command on a clean clone of commit a271883 ended exit 0 in 10 min 51 s with the same verdicts.
 The seven cells and the divider run on their C-only extraction in every
-bench; the aggregator, buffer, bias, clamp line and injector are not drawn
-and run from their schematics, so signoff labels the whole-circuit rows as
+bench; the aggregator, buffer, bias, clamp line and injector are drawn only as
+separate blocks, not yet placed in a macro, and run from their schematics, so signoff labels the whole-circuit rows as
 met on the schematic. The corners are tt_27C_1v80, ss_0C_1v62 and
 ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
 
