@@ -14,6 +14,7 @@ CELLS := alcent_opamp alcent_assist alcent_follower alcent_pair \
          alcent_bias alcent_clamp alcent_injector
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BLOCKS   := aggregator buffer injector bias clamp
 COSIM    := build/rtl/alcent_sequencer_cosim.vvp
 
 .PHONY: all netlists lvs-netlist rtl sim test check-measure oppoint clean
@@ -38,21 +39,26 @@ build/xschem/%.spice: xschem/%.sch
 ARRAY_LEAVES := alcent_opamp alcent_assist alcent_follower alcent_pair alcent_switch \
                 alcent_divider
 
-lvs-netlist: build/lvs/alcent_array.spice
+lvs-netlist: build/lvs/alcent_array.spice build/lvs/alcent_core.spice
 
 build/lvs/alcent_array.spice: $(ARRAY_LEAVES:%=build/xschem/%.spice) spice/alcent_cell.spice spice/alcent_array.spice
 	@mkdir -p build/lvs
 	cat $^ >$@
 
+# Macro schematic for LVS: every leaf, the cell, the array and the macro
+build/lvs/alcent_core.spice: $(NETLISTS) spice/alcent_cell.spice spice/alcent_array.spice spice/alcent_core.spice
+	@mkdir -p build/lvs
+	cat $^ >$@
+
 # ----------------------------------------------------------------------
-# Array layout
+# Layout: the array alone and the macro
 # ----------------------------------------------------------------------
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 
-layout: build/layout/alcent_array.gds
+layout: build/layout/alcent_array.gds build/core/alcent_core.gds
 
 # Magic loads an old .mag of the same name and draws over it, so every
 # build starts in an empty folder. The exports (buses, pins, MIM boxes and
@@ -64,6 +70,20 @@ build/layout/alcent_array.gds: layout/alcent_array.tcl layout/alcent_lib.tcl
 	  ../../layout/alcent_array.tcl >magic.log 2>&1 || { cat magic.log; rm -f alcent_array.gds; exit 1; }
 	@test -s $@ && test -s build/layout/alcent_array.mag && test -s build/layout/alcent_array.exports \
 	  || { echo "no layout written"; exit 1; }
+
+# The macro script draws the array and the output-stage blocks again in
+# its own folder, places and wires them, and writes the integrator view
+# alcent beside alcent_core, each with its LEF
+CORE_SCRIPTS := layout/alcent_core.tcl layout/alcent_lib.tcl layout/alcent_array.tcl \
+                $(BLOCKS:%=layout/alcent_%.tcl)
+
+build/core/alcent_core.gds: $(CORE_SCRIPTS)
+	rm -rf build/core
+	mkdir -p build/core
+	cd build/core && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/alcent_core.tcl >magic.log 2>&1 || { cat magic.log; rm -f alcent_core.gds; exit 1; }
+	@for view in alcent_core.gds alcent_core.lef alcent.gds alcent.lef; do \
+	  test -s build/core/$$view || { echo "no $$view written"; exit 1; }; done
 
 # ----------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -153,9 +173,7 @@ SAMPLES ?= 24
 detector-ramp: all
 	python3 benches/detector_table.py $(CORNER) $(SAMPLES)
 
-# Output-stage blocks, each drawn alone into build/blocks/BLOCK; the
-# macro script that places them with the array is not written yet
-BLOCKS := aggregator buffer injector bias clamp
+# Output-stage blocks, each drawn alone into build/blocks/BLOCK
 
 .PHONY: blocks
 
