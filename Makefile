@@ -39,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch
 ARRAY_LEAVES := alcent_opamp alcent_assist alcent_follower alcent_pair alcent_switch \
                 alcent_divider
 
-lvs-netlist: build/lvs/alcent_array.spice build/lvs/alcent_core.spice
+lvs-netlist: build/lvs/alcent_array.spice build/lvs/alcent_core.spice build/lvs/alcent.spice
 
 build/lvs/alcent_array.spice: $(ARRAY_LEAVES:%=build/xschem/%.spice) spice/alcent_cell.spice spice/alcent_array.spice
 	@mkdir -p build/lvs
@@ -49,6 +49,12 @@ build/lvs/alcent_array.spice: $(ARRAY_LEAVES:%=build/xschem/%.spice) spice/alcen
 build/lvs/alcent_core.spice: $(NETLISTS) spice/alcent_cell.spice spice/alcent_array.spice spice/alcent_core.spice
 	@mkdir -p build/lvs
 	cat $^ >$@
+
+# Integrator view: the macro with the top level's joins; the include lines
+# of alcent.spice are dropped, since the file holds what they name
+build/lvs/alcent.spice: build/lvs/alcent_core.spice spice/alcent.spice
+	@mkdir -p build/lvs
+	{ cat build/lvs/alcent_core.spice; grep -v '^\.include' spice/alcent.spice; } >$@
 
 # ----------------------------------------------------------------------
 # Layout: the array alone and the macro
@@ -73,15 +79,16 @@ build/layout/alcent_array.gds: layout/alcent_array.tcl layout/alcent_lib.tcl
 
 # The macro script draws the array and the output-stage blocks again in
 # its own folder, places and wires them, and writes the integrator view
-# alcent beside alcent_core, each with its LEF
-CORE_SCRIPTS := layout/alcent_core.tcl layout/alcent_lib.tcl layout/alcent_array.tcl \
+# alcent and the LEF of both; the macro's GDS is taken out of alcent's
+CORE_SCRIPTS := layout/alcent_core.tcl layout/cell_gds.py layout/alcent_lib.tcl layout/alcent_array.tcl \
                 $(BLOCKS:%=layout/alcent_%.tcl)
 
 build/core/alcent_core.gds: $(CORE_SCRIPTS)
 	rm -rf build/core
 	mkdir -p build/core
 	cd build/core && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  ../../layout/alcent_core.tcl >magic.log 2>&1 || { cat magic.log; rm -f alcent_core.gds; exit 1; }
+	  ../../layout/alcent_core.tcl >magic.log 2>&1 || { cat magic.log; rm -f alcent.gds; exit 1; }
+	$(PYTHON_EXE) layout/cell_gds.py build/core/alcent.gds alcent_core $@
 	@for view in alcent_core.gds alcent_core.lef alcent.gds alcent.lef; do \
 	  test -s build/core/$$view || { echo "no $$view written"; exit 1; }; done
 

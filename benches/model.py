@@ -170,12 +170,12 @@ class Runner:
         return found
 
     def top_level(self) -> str:
-        # The levels above the leaves, without their includes of the cell and
-        # array: the netlist brings the extracted array
+        # The top level without its includes of the cell, array and macro:
+        # the netlist brings the extracted macro
         lines = (ROOT / "spice" / "alcent.spice").read_text().splitlines()
         kept = [line for line in lines if not line.lower().startswith(".include")]
-        if len(kept) != len(lines) - 2:
-            raise BenchError("spice/alcent.spice does not include exactly the cell and array")
+        if len(kept) != len(lines) - 3:
+            raise BenchError("spice/alcent.spice does not include exactly the cell, array and macro")
         path = self.folder / "alcent_top.spice"
         path.write_text("\n".join(kept) + "\n")
         return str(path)
@@ -296,13 +296,11 @@ def bench() -> list[tuple[str, float]]:
     printed += [("i_drain_leak_fa", drain_leak * 1e15),
                 ("i_tail_leak_fa", pair["i_tail_leak"] * 1e15)]
 
-    # Wiring on a node, in the extracted array and in the core
+    # Wiring on a node of the extracted macro
     netlist = pathlib.Path(runner.netlist).read_text()
-    top = (ROOT / "spice" / "alcent.spice").read_text()
 
-    def wires(array_net: str, core_net: str) -> float:
-        return (wire_capacitance(netlist, "alcent_array", array_net)
-                + wire_capacitance(top, "alcent_core", core_net))
+    def wires(*nets: str) -> float:
+        return sum(wire_capacitance(netlist, "alcent_core", net) for net in nets)
 
     def seven_pairs(name: str) -> float:
         return pair[f"{name}_bright"] + 6 * pair[f"{name}_dark"]
@@ -336,9 +334,9 @@ def bench() -> list[tuple[str, float]]:
                 ("gm_buffer_ns", gm_buffer * 1e9), ("i_buffer_na", i_buffer * 1e9)]
 
     # Node capacitances: blocks, the extracted array's wiring and the core's
-    c_outa = aggregator["c_outa"] + seven_pairs("c_outa") + wires("outa", "outa")
-    c_int = aggregator["c_int"] + seven_pairs("c_outb") + buffer["c_buffer_in"] + wires("outb", "outb")
-    c_vout = BENCH_LOAD + seven_pairs("c_fb") + wires("fb", "vout")
+    c_outa = aggregator["c_outa"] + seven_pairs("c_outa") + wires("outa", "drive")
+    c_int = aggregator["c_int"] + seven_pairs("c_outb") + buffer["c_buffer_in"] + wires("outb")
+    c_vout = BENCH_LOAD + seven_pairs("c_fb") + wires("fb", "vout", "inn")
     printed += [("c_outa_pf", c_outa * 1e12), ("c_int_pf", c_int * 1e12),
                 ("c_vout_pf", c_vout * 1e12)]
 

@@ -40,14 +40,14 @@ cload vout 0 5p
 * The gates are nets of the extracted array (x5_gate), where the
 * schematic has x5.gate
 save v(vout) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
-+ v(xdut.outa) v(xdut.xcore.outb) v(xdut.xcore.xarray.x5_gate)
-+ v(xdut.xcore.xarray.x6_gate) v(xdut.xcore.xarray.x7_gate)
++ v(xdut.outa) v(xdut.xcore.outb) v(xdut.xcore.xarray_x5_gate)
++ v(xdut.xcore.xarray_x6_gate) v(xdut.xcore.xarray_x7_gate)
 tran 2u 10m 0 2u
 set wr_singlescale
 set wr_vecnames
 wrdata step_nodes.txt v(vout) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7)
-+ v(xdut.outa) v(xdut.xcore.outb) v(xdut.xcore.xarray.x5_gate)
-+ v(xdut.xcore.xarray.x6_gate) v(xdut.xcore.xarray.x7_gate)
++ v(xdut.outa) v(xdut.xcore.outb) v(xdut.xcore.xarray_x5_gate)
++ v(xdut.xcore.xarray_x6_gate) v(xdut.xcore.xarray_x7_gate)
 
 * Step instants and dwell ends
 compose step_at values 2e-3 4e-3 6e-3
@@ -78,7 +78,7 @@ foreach step 6to7 7to6_after2ms 6to5_after2ms
   * Gates within 5 mV of their value at the end of the dwell
   let band = 5e-3
   foreach cell 5 6 7
-    let node = v(xdut.xcore.xarray.x{$cell}_gate)
+    let node = v(xdut.xcore.xarray_x{$cell}_gate)
     source benches/measure/node_settle.ctl
     echo "gate{$cell}_us_$step = $&reach"
   end

@@ -48,7 +48,7 @@ xdut vdd 0 in1 in2 in3 in4 in5 in6 in7 vout vref_lo vref_hi vpd ibias itest
 cload vout 0 5p
 
 .control
-save v(vout) v(xdut.outa) v(xdut.xcore.outb) v(xdut.xcore.lift) v(xdut.xcore.xagg.mirror)
+save v(vout) v(xdut.outa) v(xdut.xcore.outb) v(xdut.xcore.lift) v(xdut.xcore.xagg_mirror)
 tran 2u 42m 0 2u
 set wr_singlescale
 set wr_vecnames
@@ -56,7 +56,7 @@ wrdata steps_vout.txt v(vout)
 
 * Line A, the integrating node, the charge-return drive and the mirror gate
 wrdata steps_nodes.txt v(vout) v(xdut.outa) v(xdut.xcore.outb) v(xdut.xcore.lift)
-+ v(xdut.xcore.xagg.mirror)
++ v(xdut.xcore.xagg_mirror)
 
 * Segments: start (ms), lit input, its current (A), and whether the step
 * into the segment is measured (0 set-up, 1 ends at 100 pA, 2 ends at 1 nA)

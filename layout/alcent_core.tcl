@@ -94,6 +94,11 @@ proc core_rail_to_track {net x y width} {
     core_reach $net $y
 }
 
+# Metal3 from a point down to the south edge, ending on it exactly
+proc core_drop {x y south} {
+    rect metal3 [expr {$x - 0.2}] $south [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 proc core_offset {point dx dy} {
     lassign $point x y
     return [list [expr {$x + $dx}] [expr {$y + $dy}]]
@@ -260,7 +265,7 @@ proc draw_core {} {
     set itest_x [expr {$inj_x - 2.0}]
     hwire metal2 $x $itest_x $y 0.4
     via2 $itest_x $y
-    vwire metal3 $itest_x $south $y 0.4
+    core_drop $itest_x $y $south
     dict set core_pins itest [list $itest_x $south]
 
     # bias: its vss rail joins the injector's, its outputs and vdd rise
@@ -292,7 +297,7 @@ proc draw_core {} {
     via2 $x $y
     hwire metal2 $ibias_x $join_x $y 0.4
     via2 $ibias_x $y
-    vwire metal3 $ibias_x $south $y 0.4
+    core_drop $ibias_x $y $south
     lassign [core_pin $clamp_exports ibias $clamp_x $clamp_y] x
     set lane_y [expr {$agg_y - $core_lane(ibias)}]
     vwire metal3 $x [expr {$clamp_y + $clamp_h - 0.3}] $lane_y 0.4
@@ -317,19 +322,21 @@ proc draw_core {} {
     }
     foreach {net x width} $core_tracks {
         lassign $core_span($net) low high
-        vwire metal3 $x $low $high $width
+        set half [expr {$width / 2.0}]
+        if {$low > $south} { set low [expr {$low - $half}] }
+        rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$high + $half}]
     }
 
     # references from the divider ends, selects out of the south edge
     foreach {name net} {lo vref_lo hi vref_hi} {
         lassign [dict get $array_exports pin $name] layer x y
         via2 $x $y
-        vwire metal3 $x $south $y 0.4
+        core_drop $x $y $south
         dict set core_pins $net [list $x $south]
     }
     for {set k 1} {$k <= 7} {incr k} {
         lassign [dict get $array_exports pin sel$k] layer x y
-        vwire metal3 $x $south $y 0.4
+        core_drop $x $y $south
         dict set core_pins sel$k [list $x $south]
     }
 
@@ -440,11 +447,13 @@ if {[catch {
     draw_alcent
     foreach {cell names} [list alcent_core $core_ports alcent $alcent_ports] {
         core_port_kinds $cell $names
+    }
+    writeall force
+    load alcent
+    gds write alcent.gds
+    foreach cell {alcent_core alcent} {
         load $cell
-        select top cell
-        writeall force
-        gds write $cell.gds
-        lef write $cell.lef -pinonly
+        lef write $cell.lef -hide
     }
 } problem]} {
     puts stderr "alcent_core.tcl: $problem"
