@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIGNOFF  ?= signoff
 CONFIG   := signoff/alcent.toml
-CONFIGS  := signoff/alcent.toml signoff/alcent_array.toml
+CONFIGS  := signoff/alcent.toml signoff/alcent_array.toml signoff/alcent_core.toml
 PYTHON_EXE ?= python3
 
 CELLS := alcent_opamp alcent_assist alcent_follower alcent_pair \
@@ -133,14 +133,20 @@ mismatch: all
 crossings: all
 	python3 benches/crossings_table.py
 
-# Picture of the drawn array for the datasheet (generated, committed)
+# Pictures of the drawn array and macro for the datasheet (generated,
+# committed)
 .PHONY: picture
 
-picture: doc/alcent_array.png
+picture: doc/alcent_array.png doc/alcent_core.png
 
 doc/alcent_array.png: build/layout/alcent_array.gds layout/render_png.py
 	$(PYTHON_EXE) layout/render_png.py $< \
 	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ 1200
+
+# The metal5 shield (72/20) is left out of the macro's picture
+doc/alcent_core.png: build/core/alcent_core.gds layout/render_png.py
+	$(PYTHON_EXE) layout/render_png.py $< \
+	  $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ 1600 72/20
 
 # ----------------------------------------------------------------------
 # Model

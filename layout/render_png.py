@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# render_png.py: picture of the drawn array for the datasheet
+# render_png.py: picture of a drawn layout for the datasheet
 # ----------------------------------------------------------------------
 """Render a GDS to a PNG with KLayout's layer colours, without a display.
+Layers named as LAYER/DATATYPE after the width are left out, so that a
+shield does not hide the circuit under it.
 
-Usage: render_png.py LAYOUT.gds LAYERS.lyp OUT.png [WIDTH]
+Usage: render_png.py LAYOUT.gds LAYERS.lyp OUT.png [WIDTH [LAYER/DATATYPE ...]]
 """
 import sys
 
@@ -12,11 +14,12 @@ import klayout.lay as lay
 
 
 def main() -> int:
-    if len(sys.argv) not in (4, 5):
+    if len(sys.argv) < 4:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     gds, layers, out = sys.argv[1:4]
-    width = int(sys.argv[4]) if len(sys.argv) == 5 else 1200
+    width = int(sys.argv[4]) if len(sys.argv) > 4 else 1200
+    hidden = set(sys.argv[5:])
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -24,6 +27,15 @@ def main() -> int:
     view.load_layout(gds, True)
     view.load_layer_props(layers)
     view.max_hier()
+
+    shown = view.begin_layers()
+    while not shown.at_end():
+        props = shown.current()
+        if f"{props.source_layer}/{props.source_datatype}" in hidden:
+            changed = props.dup()
+            changed.visible = False
+            view.set_layer_properties(shown, changed)
+        shown.next()
 
     # Keep the aspect of the drawn cell, with a small margin
     box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
