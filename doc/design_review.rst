@@ -541,7 +541,58 @@ in-place cases on the present circuit, and its rows are open.
        cell's own current.
      - Open: the cases of Z1, Z3 and Z4
 
-10. Planted faults
+10. Review of the drawn macro
+=============================
+
+These cases concern the whole macro, alcent_core, which places the array
+and the output stage in one layout (``layout/alcent_core.tcl``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X3
+     - Once the macro is extracted, the aggregator fault that edits only
+       the schematic leaves the simulated aggregator unchanged, and is
+       missed.
+     - High
+     - The patch widens M3 in the schematic and its fingers in the
+       aggregator script (3.0 to 3.75 um, 12 to 15 um), and its build
+       remakes the netlists, the LVS netlists and the macro. The widened
+       block grows 5.5 um downward, and the macro script moves the blocks
+       below it. That layout was checked clean by DRC and LVS once, on a
+       copy of the project.
+     - centroid_error catches the fault on the extraction (planted faults
+       below)
+   * - Y6
+     - The selects leave the array toward the photodiode row.
+     - Medium
+     - The selects run south through the divider edge to the macro's
+       south edge, where vref_lo, vref_hi, itest, idle, ibias, vpd, vout,
+       vdd and vss also leave. Only in1..in7 and sense1..sense7 face north,
+       past a substrate strip on vss along the whole north edge.
+     - The pin places in the LEF of alcent_core and alcent, judged by the
+       lef check of ``signoff/alcent_core.toml``
+   * - Y7
+     - A solid metal5 shield loads the MIM plates and breaks a density
+       rule.
+     - Medium
+     - The shield covers the macro but is open over every MIM, the seven
+       op-amp capacitors and the aggregator's three, with 1.5 um of
+       overlap. The kit's metal5 density rule (m5.pd.1d) asks for at least
+       24 percent cover on a whole chip, which the shield exceeds; it is
+       not run on a block. The shield still adds 37 fF to outa, outb and fb
+       and 15 fF to each follower gate, and costs the in-place step about
+       15 us (``doc/failures/inplace_settle_extracted.md``).
+     - DRC of alcent_core; its extraction, which every whole-circuit bench
+       simulates
+
+11. Planted faults
 ==================
 
 Each fault is a patch in ``tests/faults/`` that the sign-off applies to a
@@ -567,8 +618,13 @@ copy of the project, and must turn the row named below from met to failed.
        schematic and the layout script.
      - phase_margin
    * - aggregator_width
-     - The aggregator's lower output device 15 um wide instead of 12 um.
+     - The aggregator's lower output device 15 um wide instead of 12 um,
+       in the schematic and the layout script.
      - centroid_error
+   * - buffer_input_line
+     - The macro script takes the buffer's input to the outa track
+       instead of outb.
+     - LVS of alcent_core (``signoff/alcent_core.toml``)
    * - sequencer_idle
      - The sequencer's idle term also takes sel[6], so the strobe after
        position 7 leaves a state with neither a select nor idle.
