@@ -197,14 +197,17 @@ def netlist_of(bench: str, corner: str) -> str:
         return "RTL in Icarus"
     if bench == "flow":
         return "sky130hd layout"
-    folder = ROOT / run_folder(bench, corner) / "netlists"
-    if (folder / "alcent_array.spice").is_file():
-        kind = "array extracted"
-    elif (folder / "alcent_array.schematic.spice").is_file():
-        kind = "schematic"
-    else:
-        raise DatasheetError(f"no netlist of alcent_array in {folder}")
+    kind = circuit_netlist(ROOT / run_folder(bench, corner) / "netlists")
     return "model; " + kind if bench == "model" else kind
+
+
+def circuit_netlist(folder) -> str:
+    """The drawn macro extracted, or the circuit from its schematics."""
+    if (folder / "alcent_core.spice").is_file():
+        return "macro extracted"
+    if (folder / "alcent_core.schematic.spice").is_file():
+        return "schematic"
+    raise DatasheetError(f"no netlist of alcent_core in {folder}")
 
 
 def data_file(bench: str, corner: str, name: str):
@@ -327,16 +330,16 @@ def loop_crossings() -> dict[str, dict[str, list[float]]]:
     return found
 
 
-def array_area() -> tuple[float, float]:
+def macro_area() -> tuple[float, float]:
     python = os.environ.get("PYTHON_EXE", "python3")
     script = ("import klayout.db as db\n"
               "layout = db.Layout()\n"
-              "layout.read('build/layout/alcent_array.gds')\n"
+              "layout.read('build/core/alcent_core.gds')\n"
               "box = layout.top_cell().dbbox()\n"
               "print(box.width(), box.height())\n")
     done = subprocess.run([python, "-c", script], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise DatasheetError(f"no area of the drawn array: {done.stderr}")
+        raise DatasheetError(f"no area of the drawn macro: {done.stderr}")
     width, height = (float(value) for value in done.stdout.split())
     return width, height
 
@@ -375,22 +378,16 @@ def extra_table() -> list[str]:
                  f" positions | {least} | {typical} | {greatest} | mV |"
                  f" {netlist_of_mismatch()} | centroid, {MISMATCH} |")
 
-    width, height = array_area()
-    lines.append(f"| Drawn array, {width:.2f} x {height:.2f} um | | {width * height:,.0f} | |"
-                 f" um2 | layout | build/layout/alcent_array.gds |")
+    width, height = macro_area()
+    lines.append(f"| Drawn macro, {width:.2f} x {height:.2f} um | | {width * height:,.0f} | |"
+                 f" um2 | layout | build/core/alcent_core.gds |")
     return lines
 
 
 def netlist_of_mismatch() -> str:
     kinds = set()
     for corner in CORNERS:
-        folder = ROOT / MISMATCH / corner / "netlists"
-        if (folder / "alcent_array.spice").is_file():
-            kinds.add("array extracted")
-        elif (folder / "alcent_array.schematic.spice").is_file():
-            kinds.add("schematic")
-        else:
-            raise DatasheetError(f"no netlist of alcent_array in {folder}")
+        kinds.add(circuit_netlist(ROOT / MISMATCH / corner / "netlists"))
     return "; ".join(sorted(kinds))
 
 
@@ -910,11 +907,12 @@ def generated_part(images: list[pathlib.Path]) -> list[str]:
         "",
         "## 8. Layout",
         "",
-        "The seven cells and the divider are drawn as one array. The aggregator, buffer, bias"
-        " and injector are not drawn and are simulated from their schematics in every run."
-        " The picture is made by `make picture`.",
+        "The seven cells and the divider are drawn as one array, and the array, aggregator,"
+        " buffer, bias, clamp line and injector as one macro, alcent_core, which every run"
+        " simulates from its extraction. The picture, made by `make picture`, leaves out the"
+        " metal5 shield.",
         "",
-        "![Drawn array](alcent_array.png)",
+        "![Drawn macro](alcent_core.png)",
         "",
         "## 9. Runs",
         "",

@@ -7,111 +7,128 @@ every pair sits on its position voltage from a res_high_po divider, the other
 on Vout. The pair currents are summed on an NMOS mirror whose output node
 integrates the difference, and a unity-gain buffer inside the loop drives
 Vout, which settles at the mean of the positions weighted by the input
-currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 90.4 nA
+currents. The core runs in subthreshold from 1.62 to 1.98 V, drawing 94.1 nA
 at typical with one input lit (supply row of the run in section 2).
 A slew assist in each cell pulls the follower gate of an input that goes
 dark down to a clamp line, and the mirror gate is driven from outa with its
 charge returned to the integrating node. A step between adjacent inputs
-still moves Vout the wrong way by up to 4.8 mV and settles within 1 mV in
-364 to 420 us (section 2), against the project's 1 mV and 150 us. A floor
+still moves Vout the wrong way by up to 5.2 mV and settles within 1 mV in
+375 to 432 us (section 2), against the project's 1 mV and 150 us. A floor
 of about 1.2 nA on the mirror-gate driver keeps the charge return in step
 with outa at dim light.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
-by a SystemVerilog sequencer on a tester strobe. The seven cells and the
-divider are drawn in Magic as one array, with the pairs interdigitated and
-the divider laid along the row.
+by a SystemVerilog sequencer on a tester strobe. The whole analog circuit is
+drawn in Magic as one macro, alcent_core, of 474.5 x 156.5 um: the seven
+cells and the divider as one array, with the pairs interdigitated and the
+divider laid along the row, and the aggregator, buffer, bias, clamp line
+and injector in two columns at its west end. A metal5 shield covers it,
+open only over the MIM capacitors. The integrator's view alcent, with only
+the specification's pins, comes with its GDS and LEF.
 
 ## 1. Block diagram
 
 ```
- in1..in7 (photodiodes)                          vref_lo      vref_hi
+ in1..in7 (photodiodes, north edge)              vref_lo      vref_hi
     |                                               |            |
- +--v------------ alcent_array (drawn) -------------v------------v--+
- |  alcent_cell x7                        alcent_divider            |
- |   in -> alcent_opamp -> alcent_follower --(1:5)--> tail          |
- |         alcent_assist (gate -> clamp when the input goes dark)   |
- |   p_k ------------> alcent_pair <------------- fb               |
- |   sel_k -> alcent_switch (inj -> in)        outa     outb        |
- +-----------------------------------------------|--------|---------+
-   ibias -> alcent_bias (nbias, pbias)           v        v
-   ibias, vpd -> alcent_clamp (clamp)            |        |
-   itest -> alcent_injector (inj)             alcent_aggregator
-   strobe, rst_n -> alcent_sequencer   (driven gate, C_int on outb)
-                    -> sel1..sel7, idle              |
-                                              alcent_buffer -> vout (5 pF)
-                                                     vout -> fb
+ +--v------------------ alcent_core (drawn) --------v------------v--+
+ |  alcent_array                                                    |
+ |   alcent_cell x7                       alcent_divider            |
+ |    in -> alcent_opamp -> alcent_follower --(1:5)--> tail         |
+ |          alcent_assist (gate -> clamp when the input goes dark)  |
+ |    p_k ------------> alcent_pair <------------- fb              |
+ |    sel_k -> alcent_switch (inj -> in)        outa     outb       |
+ |                                               |        |         |
+ |  ibias -> alcent_bias (nbias, pbias)          v        v         |
+ |  ibias, vpd -> alcent_clamp (clamp)       alcent_aggregator      |
+ |  itest -> alcent_injector (inj)     (driven gate, C_int on outb) |
+ |                                               |                  |
+ |                                        alcent_buffer -> vout     |
+ +-------------------------------------------------|----------------+
+   strobe, rst_n -> alcent_sequencer               v  vout (5 pF), -> fb
+                    -> sel1..sel7, idle (south edge)
 ```
 
 ## 2. Results
 
-The table collects the spec tables of `signoff run` on `signoff/alcent.toml`
-and `signoff/alcent_array.toml` from one `.ci/run` on a clean clone of
-commit 3a1a4d6 with an empty HOME (2026-12-23, 12 min 29 s on 8 cores,
-exit 0). The array
-configuration ends SIGNOFF PASS. The whole-circuit configuration ends
+The table collects the spec tables of `signoff run` on `signoff/alcent.toml`,
+`signoff/alcent_array.toml` and `signoff/alcent_core.toml` from one
+`.ci/run` on a clean clone of commit CIRUN_COMMIT with an empty HOME
+(2026-12-23, CIRUN_TIME on 8 cores, exit 0). The array and macro
+configurations end SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every specification row and every planted fault passes, and
 the project rows on the step response, with their goal, stand unmet in
-`signoff/pending`. Later commits change documents and add the output-stage block scripts with `make blocks`, which no configuration uses yet; the same command on a clean clone of commit a271883 ended exit 0 in 10 min 51 s with the same verdicts.
-The seven cells and the divider run on their C-only extraction in every
-bench; the aggregator, buffer, bias, clamp line and injector are drawn only as
-separate blocks, not yet placed in a macro, and run from their schematics, so signoff labels the whole-circuit rows as
-met on the schematic. The corners are tt_27C_1v80, ss_0C_1v62 and
-ff_70C_1v98, and the centroid error takes 20 mismatch samples at each.
+`signoff/pending`. Every bench that holds the analog circuit runs on the
+C-only extraction of the drawn macro; the model bench also runs the leaf
+blocks from their schematics to fit the model's parameters. The corners are
+tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, and the centroid error takes 20
+mismatch samples at each.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Centroid error, every corner with mismatch | at most 4.5 mV | 2.24 mV | ss_0C_1v62, sample 11 | array extracted |
-| Least step between adjacent positions | at least 0.001 mV | 13.69 mV | ss_0C_1v62 | array extracted |
-| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.73 mV | tt_27C_1v80 | array extracted |
-| Settled tracking error, every corner | at most 4.5 mV | 0.79 mV | ss_0C_1v62 | array extracted |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 275 us | ff_70C_1v98 | array extracted |
-| Wrong-way move after a step (project row) | at most 1 mV | 4.78 mV, unmet | ss_0C_1v62 | array extracted |
-| Overshoot after a step (project row) | at most 2 mV | 0.40 mV | ff_70C_1v98 | array extracted |
-| 1 mV settling (project row, goal 100 us) | at most 150 us | 420 us, unmet | ff_70C_1v98 | array extracted |
-| 1 mV settling, 100 pA spot and tenfold dimming (project row) | at most 1000 us | 1925 us, unmet | tt_27C_1v80, input 4 dimmed in place | array extracted |
-| 1 mV settling, tenfold brightening in place (project row) | at most 150 us | 146 us | tt_27C_1v80, input 4 | array extracted |
-| Wrong-way move, dim and in-place steps (project row) | at most 1 mV | 5.94 mV, unmet | tt_27C_1v80, input 4 brightened in place | array extracted |
-| Overshoot, dim and in-place steps (project row) | at most 2 mV | 1.13 mV | tt_27C_1v80, the same step | array extracted |
-| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.4 deg | ff_70C_1v98 | array extracted |
-| Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.0 deg | ff_70C_1v98 | array extracted |
-| Output loop phase margin, one input at 1 nA | at least 45 deg | 73.5 deg | ff_70C_1v98 | array extracted |
-| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 52.4 deg | ff_70C_1v98 | array extracted |
-| Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 83.4 deg | ff_70C_1v98 | array extracted |
-| Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 51.8 deg | ff_70C_1v98, 10 nA spot | array extracted |
-| Vout error after start-up | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | array extracted |
-| Input node distance from vpd after start-up | at most 20 mV | 3.50 mV | ff_70C_1v98 | array extracted |
-| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 90.4 nA | tt_27C_1v80 | array extracted |
-| Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | array extracted |
-| Supply rise with each injection (project row) | at least 3 nA | 23.6 nA | ss_0C_1v62 | array extracted |
-| Largest select kick on a dark input (project row) | at most 1 mV | 0.008 mV | ff_70C_1v98 | array extracted |
-| Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | extracted |
-| Array DRC (KLayout and Magic) and LVS | clean, match | clean, match | | drawn |
-| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.015 mV | tt_27C_1v80 | model against array extracted |
+| Centroid error, every corner with mismatch | at most 4.5 mV | 3.23 mV | ss_0C_1v62, sample 16 | macro extracted |
+| Least step between adjacent positions | at least 0.001 mV | 13.69 mV | ss_0C_1v62 | macro extracted |
+| Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.73 mV | tt_27C_1v80 | macro extracted |
+| Settled tracking error, every corner | at most 4.5 mV | 0.79 mV | ss_0C_1v62 | macro extracted |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 274 us | ff_70C_1v98 | macro extracted |
+| Wrong-way move after a step (project row) | at most 1 mV | 5.25 mV, unmet | ff_70C_1v98 | macro extracted |
+| Overshoot after a step (project row) | at most 2 mV | 0.41 mV | ff_70C_1v98 | macro extracted |
+| 1 mV settling (project row, goal 100 us) | at most 150 us | 432 us, unmet | ff_70C_1v98 | macro extracted |
+| 1 mV settling, 100 pA spot and tenfold dimming (project row) | at most 1000 us | 1836 us, unmet | tt_27C_1v80, input 4 dimmed in place | macro extracted |
+| 1 mV settling, tenfold brightening in place (project row) | at most 150 us | 167 us, unmet | tt_27C_1v80, input 1 | macro extracted |
+| Wrong-way move, dim and in-place steps (project row) | at most 1 mV | 6.24 mV, unmet | tt_27C_1v80, input 4 brightened in place | macro extracted |
+| Overshoot, dim and in-place steps (project row) | at most 2 mV | 1.07 mV | tt_27C_1v80 | macro extracted |
+| Input loop phase margin at 10 pA and 1 nA | at least 45 deg | 59.6 deg | ff_70C_1v98 | macro extracted |
+| Input loop phase margin at 10 nA (project row) | at least 45 deg | 88.1 deg | ff_70C_1v98 | macro extracted |
+| Output loop phase margin, one input at 1 nA | at least 45 deg | 73.7 deg | ff_70C_1v98 | macro extracted |
+| Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 54.2 deg | ff_70C_1v98 | macro extracted |
+| Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 83.5 deg | ff_70C_1v98 | macro extracted |
+| Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 52.8 deg | ff_70C_1v98, 10 nA spot | macro extracted |
+| Vout error after start-up | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | macro extracted |
+| Input node distance from vpd after start-up | at most 20 mV | 3.50 mV | ff_70C_1v98 | macro extracted |
+| Supply current, one input lit (project goal 100 nA) | at most 500 nA | 94.1 nA | tt_27C_1v80 | macro extracted |
+| Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | macro extracted, sequencer in Icarus |
+| Supply rise with each injection (project row) | at least 3 nA | 28.0 nA | ss_0C_1v62 | macro extracted, sequencer in Icarus |
+| Largest select kick on a dark input (project row) | at most 1 mV | 0.010 mV | ff_70C_1v98 | macro extracted, sequencer in Icarus |
+| Array alone, centroid at the current balance | at most 4.5 mV | 0.80 mV | ff_70C_1v98 | array extracted |
+| Macro alone, static centroid | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | macro extracted |
+| DRC (KLayout and Magic) and LVS of the array, the macro and alcent | clean, match | clean, match | | drawn |
+| Abstracts of alcent_core and alcent (size, pins, cover) | pass | pass | | LEF |
+| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.015 mV | tt_27C_1v80 | model against macro extracted |
 | Sequencer bench around the model, failed checks | none | 0 | one run | RTL and model in Icarus |
 | Sequencer outputs unknown after reset | none | 0 | one run | RTL in Icarus |
 | Sequencer layout, routing and antenna violations | none | 0 | one run | sky130hd, routed |
 | Sequencer setup slack, strobe at 10 ns, 5 % derate | at least 0 ns | 5.30 ns | slow library (ss, -40 C, 1.60 V) | sky130hd, routed |
 | Sequencer hold slack, 5 % derate | at least 0 ns | 0.18 ns | fast library (ff, -40 C, 1.95 V) | sky130hd, routed |
-| Planted faults | every one caught | 4 of 4, and 1 of 1 in the array | | |
+| Planted faults | every one caught | 4 of 4, 1 of 1 in the array and 1 of 1 in the macro | | |
 
-`make mismatch` and `make crossings` ran on the circuit of commit 3a1a4d6,
-with other runs sharing the cores. `make mismatch` gives 2.91 mV at worst
-over 200 samples a corner (`doc/mismatch.md`), and every crossing in
-`doc/crossings.md` meets every row but the step rows. `make oppoint` and
-`make datasheet` were not rerun on the driver floor: `doc/operating_point.md`
-comes from commit 7245326 and `doc/datasheet.md` from commit dcd4050, so
-their supply and step figures are those of the circuit before the floor.
+signoff labels the three rows of test_sweep as met on the schematic.
+Besides the extracted macro, that bench holds the kit's
+sky130_fd_sc_hd__buf_2 select drivers and the sequencer's RTL, neither of
+which has a layout key here. The model row carries the same label, and its
+bench fits the model's parameters on the leaf schematics. Drawing the output stage cost the step rows against the run on
+commit 3a1a4d6, in which it ran from its schematics: the in-place
+brightening went from 146 to 167 us and left its row, and the wrong-way
+move after a step from 4.78 to 5.25 mV. The cause is the wiring on line A,
+a third of it to the metal5 shield, and nine attempts did not win it back
+(`doc/failures/inplace_settle_extracted.md`).
+
+RECORDS_PARAGRAPH
 `signoff/pending` lists what is open: the step rows, the two-way gate
 assist that is meant to close them (three detector candidates of
 `make detector-ramp` fell short), the trip coupling left in the cell, the
-integrator's time constant (36 to 42 us against 25 us), and the undrawn
-macro.
+integrator's time constant (39 to 46 us against 25 us), and the metal5
+cover of the shield, which is 94 percent where the kit asks a chip for at
+least 24 percent clear.
 
-The drawn array covers 321 x 147.5 um (47,347 um2, the outline that the
-layout script exports). The picture below is made from its GDS by
-`make picture`.
+The macro covers 474.5 x 156.5 um (74,259 um2, the outline of its LEF). The
+picture below is made from its GDS by `make picture`, with the metal5
+shield left out. The array sits east, with the photodiode pins in1..in7 and
+sense1..sense7 on the north edge past a substrate strip. West of it a
+channel of metal3 tracks takes the array's buses, and the buffer, the
+aggregator, the clamp line and the injector stand beside the channel with
+the bias beyond them. Every other pin leaves the south edge.
 
-![Drawn array](doc/alcent_array.png)
+![Drawn macro](doc/alcent_core.png)
 
 Two checks are not made on the sequencer's routed layout. signoff runs no
 DRC or LVS on it, because the specification judges the sequencer by the
@@ -139,8 +156,10 @@ make test    # measurement cases, then signoff run on both configurations
 `make test` is what `.ci/run` calls. Only a last line of SIGNOFF PASS from
 `signoff run` is a sign-off. SIGNOFF OPEN means that every failure is on the
 pending list, and is not a sign-off. `signoff/alcent.toml` holds every row
-of the whole circuit, and `signoff/alcent_array.toml` judges the drawn array
-alone (DRC, LVS, extraction and its own centroid row).
+of the whole circuit. `signoff/alcent_array.toml` judges the drawn array
+alone, and `signoff/alcent_core.toml` the drawn macro and the integrator's
+view alcent (DRC, LVS, extraction, the LEF abstracts and the macro's own
+centroid row).
 
 The targets below run outside CI and rewrite their records in `doc/`. The
 times are from an idle machine on an earlier revision. On this revision
@@ -150,8 +169,8 @@ cores, so they are not idle times.
 
 | Target | Record | Run time on 8 cores |
 |---|---|---|
-| `make layout` | `build/layout/alcent_array.gds` and `.mag` | about 1 s |
-| `make picture` | `doc/alcent_array.png` | about 2 s |
+| `make layout` | the array in `build/layout/`, and in `build/core/` the macro alcent_core and the integrator's view alcent, each as GDS and LEF | about 5 s |
+| `make picture` | `doc/alcent_array.png` and `doc/alcent_core.png` | about 5 s |
 | `make mismatch` | `doc/mismatch.md`, 200 samples a corner | about 4 min |
 | `make crossings` | `doc/crossings.md` | about 4.5 min |
 | `make oppoint` | `doc/operating_point.md` | about 2.5 min |
@@ -161,7 +180,7 @@ cores, so they are not idle times.
 | `make sequencer-flow` | the sequencer through the flow, `build/flow/` | about 1 min |
 | `make check-measure` | measurement scripts against `tests/cases/` | about 15 s |
 | `make step-deck CORNER=...` | three steps with the inputs, A and B lines and gates of cells 5 to 7 saved, `build/step_deck/` | about 30 s |
-| `make blocks` | the five output-stage blocks drawn alone, `build/blocks/` (not yet placed in a macro) | about 10 s |
+| `make blocks` | the five output-stage blocks drawn alone, `build/blocks/` | about 10 s |
 | `make detector-ramp CORNER=... SAMPLES=24` | trip spread and decision time of three gate-assist detector candidates, printed | about 10 s |
 
 ## 4. Bench interface
@@ -185,8 +204,8 @@ Every bench drives the IP with the values below.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols |
-| `spice/` | alcent_cell, alcent_array and the top levels alcent_core and alcent |
-| `layout/` | library of drawing primitives, Magic script of alcent_array (which exports its buses, pins, MIM boxes and outline), Magic scripts of the five output-stage blocks, picture generator |
+| `spice/` | alcent_cell, alcent_array, the macro alcent_core and the top level alcent |
+| `layout/` | library of drawing primitives, Magic scripts of alcent_array and of the five output-stage blocks (each exports its pins, rails, MIM boxes and outline), the macro script that places and wires them and writes alcent_core and alcent, the GDS cell copier and the picture generator |
 | `rtl/` | alcent_sequencer.sv |
 | `model/` | real-number model alcent.sv and its block-run decks |
 | `tb/` | d_cosim wrapper, self-checking bench and reset test of the sequencer |
@@ -196,4 +215,4 @@ Every bench drives the IP with the values below.
 | `tests/cases/` | measurement cases with known answers |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `tests/crossings/` | configuration of the passives crossings |
-| `doc/` | datasheet and its curves, design review, records, layout picture, design failure notes |
+| `doc/` | datasheet and its curves, design review, records, layout pictures, design failure notes |

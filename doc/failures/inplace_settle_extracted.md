@@ -1,10 +1,11 @@
 # In-place brightening settles late on the extracted macro
 
-With the schematic output stage, a tenfold brightening of input 1 in place
-settled within 1 mV in 146 us at tt_27C_1v80 (steps bench, clean-clone run
-of commit 3a1a4d6), under the project's 150 us. On the first extraction of
-the whole macro it took 167.0 us (`signoff sim signoff/alcent.toml steps
---corner tt_27C_1v80`), and inplace_settle_time failed.
+With the output stage run from its schematics, the slower of the two
+tenfold brightenings in place (inputs 1 and 4) settled within 1 mV in
+146 us at tt_27C_1v80 (steps bench, clean-clone run of commit 3a1a4d6),
+under the project's 150 us. On the first extraction of the whole macro the
+brightening of input 1 took 167.0 us (`signoff sim signoff/alcent.toml
+steps --corner tt_27C_1v80`), and inplace_settle_time failed.
 
 ## Waveform
 
