@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/alcent.toml"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-ROW = re.compile(r"^row (\w+), (met|missed) ")
+ROW = re.compile(r"^row (\w+), (met|missed)[ :]")
 
 
 def command_line(bench: str, corner: str, out: str, extra: list[str],
