@@ -62,7 +62,6 @@ set core_shield_overlap 1.5
 # ----------------------------------------------------------------------
 
 array set core_track_x {}
-array set core_track_w {}
 array set core_span {}
 
 proc core_reach {net y} {
@@ -133,13 +132,14 @@ proc core_via_shield {x y} {
 # Macro
 # ----------------------------------------------------------------------
 
-# Leaves the outline in core_outline and the south pins in core_pins
+# Leaves the outline in core_outline, the south pins in core_pins and the
+# port names in core_ports
 proc draw_core {} {
     global core_column_east core_bias_gap core_tracks core_south_pins \
         core_lane core_lane_height core_lift_lane core_lift_lane_height \
         core_top_lane core_clamp_gap core_south_gap core_strip_gap core_strip \
         core_north_gap core_shield_margin core_shield_overlap \
-        core_track_x core_track_w core_span core_outline core_pins core_ports pins \
+        core_track_x core_span core_outline core_pins core_ports pins \
         array_exports aggregator_exports buffer_exports injector_exports \
         bias_exports clamp_exports
 
@@ -152,11 +152,12 @@ proc draw_core {} {
 
     foreach {net x width} $core_tracks {
         set core_track_x($net) $x
-        set core_track_w($net) $width
     }
     array unset core_span
 
-    # places: the aggregator's outa and outb pins on the array's buses
+    # places: the aggregator hangs from its outa and outb pins on the
+    # array's buses, the buffer stands above it and the blocks below it
+    # follow its height, which the finger width of its lower devices sets
     set east $core_column_east
     lassign [core_size $aggregator_exports alcent_aggregator] agg_w agg_h
     lassign [dict get $array_exports bus outa] layer outa_y
