@@ -113,10 +113,16 @@ sim: all
 check-measure:
 	python3 tests/run_cases.py
 
-# Both configurations run even when the first fails
+# Every configuration runs, even when another fails. They run side by side,
+# because the drawn views need nothing of the whole circuit and its tracking
+# corners leave cores idle; each log is printed whole once all have ended.
 test: all check-measure
-	@status=0; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/test; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config >build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # Operating-point table of doc/, outside CI
