@@ -392,8 +392,8 @@ the array extracted, unless a row says otherwise.
      - The lower devices keep 12/20 um (240 um2). Speed comes from the
        driven gate, not from smaller devices.
      - centroid_error (20 samples a corner); ``make mismatch`` (200
-       samples a corner) gives 2.91 mV at worst, at ss_0C_1v62, on
-       commit 7245326
+       samples a corner) gives 3.27 mV at worst, at ss_0C_1v62, on the
+       extracted macro of commit 70178f4
    * - X5
      - With C_int of 2.3 pF the output loop alone needs 120 to 135 us to
        reach 1 mV.

@@ -35,24 +35,24 @@ typical corner alone are left out, the ibias crossings included.
 
 | Row | Bench | Limit | ss_70C_1v62 | ff_0C_1v98 | ff_70C_1v62 | ss_0C_1v62_rclow | ff_70C_1v98_rchigh | tt_27C_1v80_ibias0n7 | tt_27C_1v80_ibias1n3 |
 |---|---|---|---|---|---|---|---|---|---|
-| centroid_error | centroid | at most 4.5 mV | 2.029 | 2.231 | 2.04 | 2.256 | 2.057 | 2.125 | 2.125 |
+| centroid_error | centroid | at most 4.5 mV | 3.078 | 3.234 | 3.077 | 3.248 | 3.103 | 3.132 | 3.132 |
 | monotonic | centroid | at least 0.001 mV | 13.71 | 13.69 | 13.71 | 13.68 | 13.7 | 13.71 | 13.71 |
-| tracking | tracking | at most 4.5 mV | 0.7356 | 0.7956 | 0.7463 | 0.807 | 0.762 | 0.7268 | 0.7346 |
-| step_time | tracking | at most 350 us | 282.2 | 211.3 | 226.3 | 231.8 | 289.3 | 234.4 | 240.1 |
-| phase_margin | input_loop | at least 45 deg | 63.93 | 59.48 | 59.47 | 59.34 | 64.02 | 67.95 | 56.76 |
-| output_phase_margin | output_loop | at least 45 deg | 77.49 | 77.72 | 72.59 | 76.71 | 78.26 | 74.87 | 80.61 |
-| buffer_phase_margin | output_loop | at least 45 deg | 84.26 | 83.09 | 83.72 | 83.73 | 83.77 | 83.99 | 83.33 |
-| startup | startup | at most 4.5 mV | 0.7279 | 0.7747 | 0.7279 | 0.7915 | 0.7485 | 0.7267 | 0.7268 |
-| startup_inputs | startup | at most 20 mV | 1.425 | 2.002 | 1.769 | 0.8347 | 3.498 | 1.584 | 1.474 |
-| step_excursion | tracking | at most 1 mV | 2.871 (missed) | 4.105 (missed) | 4.388 (missed) | 3.4 (missed) | 2.576 (missed) | 3.434 (missed) | 2.435 (missed) |
-| step_overshoot | tracking | at most 2 mV | 0.3336 | 0.3472 | 0.3691 | 0.3312 | 0.3632 | 0.3352 | 0.3865 |
-| settle_time | tracking | at most 150 us | 438.3 (missed) | 357.8 (missed) | 414.4 (missed) | 363.5 (missed) | 432.3 (missed) | 429.9 (missed) | 427.9 (missed) |
-| mirror_phase_margin | output_loop | at least 45 deg | 61.7 | 55.68 | 58.03 | 56.22 | 61.6 | 57.91 | 60.01 |
-| mirror_phase_margin_10na | output_loop | at least 45 deg | 54.71 | 50.62 | 52.35 | 52.1 | 53.91 | 53.27 | 52.01 |
-| output_phase_margin_10na | output_loop | at least 45 deg | 57.91 | 48.47 | 51.6 | 47.43 | 58.98 | 51.65 | 55.57 |
-| buffer_phase_margin_10na | output_loop | at least 45 deg | 86.69 | 86.6 | 85.14 | 86 | 86.64 | 87.03 | 86.7 |
-| phase_margin_10na | input_loop | at least 45 deg | 88.51 | 87.86 | 88.08 | 87.87 | 88.5 | 88.28 | 88.15 |
-| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 438.3 | 357.8 | 414.4 | 363.5 | 432.3 | 429.9 | 427.9 |
+| tracking | tracking | at most 4.5 mV | 0.7363 | 0.7962 | 0.747 | 0.8086 | 0.7618 | 0.7278 | 0.7358 |
+| step_time | tracking | at most 350 us | 280.7 | 233.1 | 240.1 | 231 | 292.9 | 265.6 | 240 |
+| phase_margin | input_loop | at least 45 deg | 64 | 59.68 | 59.61 | 59.53 | 64.09 | 68.09 | 56.92 |
+| output_phase_margin | output_loop | at least 45 deg | 77.4 | 77.65 | 72.91 | 76.62 | 78.13 | 75.05 | 80.29 |
+| buffer_phase_margin | output_loop | at least 45 deg | 84.66 | 83.81 | 84.21 | 84.35 | 84.22 | 84.44 | 83.99 |
+| startup | startup | at most 4.5 mV | 0.7298 | 0.7752 | 0.7287 | 0.7929 | 0.7495 | 0.728 | 0.7281 |
+| startup_inputs | startup | at most 20 mV | 1.425 | 2.002 | 1.769 | 0.8347 | 3.498 | 1.583 | 1.474 |
+| step_excursion | tracking | at most 1 mV | 3.538 (missed) | 2.902 (missed) | 5.443 (missed) | 2.494 (missed) | 3.461 (missed) | 2.522 (missed) | 2.53 (missed) |
+| step_overshoot | tracking | at most 2 mV | 0.3337 | 0.354 | 0.3714 | 0.3369 | 0.3638 | 0.3305 | 0.3919 |
+| settle_time | tracking | at most 150 us | 441.3 (missed) | 366.3 (missed) | 426.8 (missed) | 373.9 (missed) | 434.8 (missed) | 431.3 (missed) | 432.9 (missed) |
+| mirror_phase_margin | output_loop | at least 45 deg | 63.19 | 58.08 | 59.6 | 58.95 | 62.85 | 59.84 | 61.92 |
+| mirror_phase_margin_10na | output_loop | at least 45 deg | 55.97 | 52.08 | 53.25 | 53.55 | 54.93 | 54.2 | 53.49 |
+| output_phase_margin_10na | output_loop | at least 45 deg | 60.08 | 50.07 | 53.44 | 49.71 | 60.37 | 53.77 | 57.26 |
+| buffer_phase_margin_10na | output_loop | at least 45 deg | 84.96 | 84.1 | 83.62 | 83.31 | 85.1 | 84.65 | 84.65 |
+| phase_margin_10na | input_loop | at least 45 deg | 88.51 | 87.87 | 88.1 | 87.89 | 88.5 | 88.29 | 88.16 |
+| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 441.3 | 366.3 | 426.8 | 373.9 | 434.8 | 431.3 | 432.9 |
 
 ## 3. Runs
 
@@ -62,38 +62,38 @@ schematics.
 
 | Crossing | Bench | Netlist | Command |
 |---|---|---|---|
-| ss_70C_1v62 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/centroid` |
-| ss_70C_1v62 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/tracking` |
-| ss_70C_1v62 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/input_loop` |
-| ss_70C_1v62 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/output_loop` |
-| ss_70C_1v62 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/startup` |
-| ff_0C_1v98 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/centroid` |
-| ff_0C_1v98 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/tracking` |
-| ff_0C_1v98 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/input_loop` |
-| ff_0C_1v98 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/output_loop` |
-| ff_0C_1v98 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/startup` |
-| ff_70C_1v62 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/centroid` |
-| ff_70C_1v62 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/tracking` |
-| ff_70C_1v62 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/input_loop` |
-| ff_70C_1v62 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/output_loop` |
-| ff_70C_1v62 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/startup` |
-| ss_0C_1v62_rclow | centroid | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/centroid` |
-| ss_0C_1v62_rclow | tracking | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/tracking` |
-| ss_0C_1v62_rclow | input_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/input_loop` |
-| ss_0C_1v62_rclow | output_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/output_loop` |
-| ss_0C_1v62_rclow | startup | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml startup --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/startup` |
-| ff_70C_1v98_rchigh | centroid | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/centroid` |
-| ff_70C_1v98_rchigh | tracking | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/tracking` |
-| ff_70C_1v98_rchigh | input_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/input_loop` |
-| ff_70C_1v98_rchigh | output_loop | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/output_loop` |
-| ff_70C_1v98_rchigh | startup | extracted alcent_array | `signoff sim tests/crossings/alcent_passives.toml startup --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/startup` |
-| tt_27C_1v80_ibias0n7 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/centroid` |
-| tt_27C_1v80_ibias0n7 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/tracking` |
-| tt_27C_1v80_ibias0n7 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/input_loop` |
-| tt_27C_1v80_ibias0n7 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/output_loop` |
-| tt_27C_1v80_ibias0n7 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/startup` |
-| tt_27C_1v80_ibias1n3 | centroid | extracted alcent_array | `signoff sim signoff/alcent.toml centroid --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/centroid` |
-| tt_27C_1v80_ibias1n3 | tracking | extracted alcent_array | `signoff sim signoff/alcent.toml tracking --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/tracking` |
-| tt_27C_1v80_ibias1n3 | input_loop | extracted alcent_array | `signoff sim signoff/alcent.toml input_loop --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/input_loop` |
-| tt_27C_1v80_ibias1n3 | output_loop | extracted alcent_array | `signoff sim signoff/alcent.toml output_loop --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/output_loop` |
-| tt_27C_1v80_ibias1n3 | startup | extracted alcent_array | `signoff sim signoff/alcent.toml startup --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/startup` |
+| ss_70C_1v62 | centroid | extracted alcent_core | `signoff sim signoff/alcent.toml centroid --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/centroid` |
+| ss_70C_1v62 | tracking | extracted alcent_core | `signoff sim signoff/alcent.toml tracking --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/tracking` |
+| ss_70C_1v62 | input_loop | extracted alcent_core | `signoff sim signoff/alcent.toml input_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/input_loop` |
+| ss_70C_1v62 | output_loop | extracted alcent_core | `signoff sim signoff/alcent.toml output_loop --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/output_loop` |
+| ss_70C_1v62 | startup | extracted alcent_core | `signoff sim signoff/alcent.toml startup --corner ss_0C_1v62 --at temp=70 --out build/crossings/ss_70C_1v62/startup` |
+| ff_0C_1v98 | centroid | extracted alcent_core | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/centroid` |
+| ff_0C_1v98 | tracking | extracted alcent_core | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/tracking` |
+| ff_0C_1v98 | input_loop | extracted alcent_core | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/input_loop` |
+| ff_0C_1v98 | output_loop | extracted alcent_core | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/output_loop` |
+| ff_0C_1v98 | startup | extracted alcent_core | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at temp=0 --out build/crossings/ff_0C_1v98/startup` |
+| ff_70C_1v62 | centroid | extracted alcent_core | `signoff sim signoff/alcent.toml centroid --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/centroid` |
+| ff_70C_1v62 | tracking | extracted alcent_core | `signoff sim signoff/alcent.toml tracking --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/tracking` |
+| ff_70C_1v62 | input_loop | extracted alcent_core | `signoff sim signoff/alcent.toml input_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/input_loop` |
+| ff_70C_1v62 | output_loop | extracted alcent_core | `signoff sim signoff/alcent.toml output_loop --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/output_loop` |
+| ff_70C_1v62 | startup | extracted alcent_core | `signoff sim signoff/alcent.toml startup --corner ff_70C_1v98 --at vdd=1.62 --out build/crossings/ff_70C_1v62/startup` |
+| ss_0C_1v62_rclow | centroid | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/centroid` |
+| ss_0C_1v62_rclow | tracking | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/tracking` |
+| ss_0C_1v62_rclow | input_loop | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/input_loop` |
+| ss_0C_1v62_rclow | output_loop | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/output_loop` |
+| ss_0C_1v62_rclow | startup | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml startup --corner ss_0C_1v62_rclow --out build/crossings/ss_0C_1v62_rclow/startup` |
+| ff_70C_1v98_rchigh | centroid | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml centroid --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/centroid` |
+| ff_70C_1v98_rchigh | tracking | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml tracking --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/tracking` |
+| ff_70C_1v98_rchigh | input_loop | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml input_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/input_loop` |
+| ff_70C_1v98_rchigh | output_loop | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml output_loop --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/output_loop` |
+| ff_70C_1v98_rchigh | startup | extracted alcent_core | `signoff sim tests/crossings/alcent_passives.toml startup --corner ff_70C_1v98_rchigh --out build/crossings/ff_70C_1v98_rchigh/startup` |
+| tt_27C_1v80_ibias0n7 | centroid | extracted alcent_core | `signoff sim signoff/alcent.toml centroid --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/centroid` |
+| tt_27C_1v80_ibias0n7 | tracking | extracted alcent_core | `signoff sim signoff/alcent.toml tracking --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/tracking` |
+| tt_27C_1v80_ibias0n7 | input_loop | extracted alcent_core | `signoff sim signoff/alcent.toml input_loop --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/input_loop` |
+| tt_27C_1v80_ibias0n7 | output_loop | extracted alcent_core | `signoff sim signoff/alcent.toml output_loop --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/output_loop` |
+| tt_27C_1v80_ibias0n7 | startup | extracted alcent_core | `signoff sim signoff/alcent.toml startup --corner tt_27C_1v80 --at ibias_dc=0.7n --out build/crossings/tt_27C_1v80_ibias0n7/startup` |
+| tt_27C_1v80_ibias1n3 | centroid | extracted alcent_core | `signoff sim signoff/alcent.toml centroid --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/centroid` |
+| tt_27C_1v80_ibias1n3 | tracking | extracted alcent_core | `signoff sim signoff/alcent.toml tracking --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/tracking` |
+| tt_27C_1v80_ibias1n3 | input_loop | extracted alcent_core | `signoff sim signoff/alcent.toml input_loop --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/input_loop` |
+| tt_27C_1v80_ibias1n3 | output_loop | extracted alcent_core | `signoff sim signoff/alcent.toml output_loop --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/output_loop` |
+| tt_27C_1v80_ibias1n3 | startup | extracted alcent_core | `signoff sim signoff/alcent.toml startup --corner tt_27C_1v80 --at ibias_dc=1.3n --out build/crossings/tt_27C_1v80_ibias1n3/startup` |
