@@ -52,8 +52,8 @@ the specification's pins, comes with its GDS and LEF.
 
 The table collects the spec tables of `signoff run` on `signoff/alcent.toml`,
 `signoff/alcent_array.toml` and `signoff/alcent_core.toml` from one
-`.ci/run` on a clean clone of commit CIRUN_COMMIT with an empty HOME
-(2026-12-23, CIRUN_TIME on 8 cores, exit 0). The array and macro
+`.ci/run` on a clean clone of commit a3caa9c with an empty HOME
+(2026-12-23, 12 min 50 s on 8 cores, exit 0, the three configurations run side by side; later commits change documents only). The array and macro
 configurations end SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every specification row and every planted fault passes, and
 the project rows on the step response, with their goal, stand unmet in
@@ -112,7 +112,15 @@ move after a step from 4.78 to 5.25 mV. The cause is the wiring on line A,
 a third of it to the metal5 shield, and nine attempts did not win it back
 (`doc/failures/inplace_settle_extracted.md`).
 
-RECORDS_PARAGRAPH
+`make mismatch` and `make crossings` ran on the extracted macro of commit
+59c7e6a, the circuit of the CI run, with each other sharing the cores.
+`make mismatch` gives 3.27 mV at worst over 200 samples a corner
+(`doc/mismatch.md`), and every crossing in `doc/crossings.md` meets every
+row but the step rows. `make oppoint` and `make datasheet` were not rerun
+on the macro: `doc/operating_point.md` comes from commit 7245326 and
+`doc/datasheet.md` from commit dcd4050, so their figures are those of the
+circuit before the driver floor, with the output stage from its
+schematics.
 `signoff/pending` lists what is open: the step rows, the two-way gate
 assist that is meant to close them (three detector candidates of
 `make detector-ramp` fell short), the trip coupling left in the cell, the
@@ -162,10 +170,10 @@ view alcent (DRC, LVS, extraction, the LEF abstracts and the macro's own
 centroid row).
 
 The targets below run outside CI and rewrite their records in `doc/`. The
-times are from an idle machine on an earlier revision. On this revision
-`make mismatch` took 12.8 min, `make oppoint` 8.9 min, `make crossings`
-about 23 min and `make datasheet` 29 min, each with other runs sharing the
-cores, so they are not idle times.
+times are from an idle machine on an earlier revision, before the macro
+was extracted. On the drawn macro `make mismatch` took 32 min and
+`make crossings` 35 min, run side by side, so they are not idle times.
+`make oppoint` and `make datasheet` were not run on it.
 
 | Target | Record | Run time on 8 cores |
 |---|---|---|
