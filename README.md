@@ -108,8 +108,8 @@ which has a layout key here. The model row carries the same label, and its
 bench fits the model's parameters on the leaf schematics. Drawing the output stage cost the step rows against the run on
 commit 3a1a4d6, in which it ran from its schematics: the in-place
 brightening went from 146 to 167 us and left its row, and the wrong-way
-move after a step from 4.78 to 5.25 mV. The cause is the wiring on line A,
-a third of it to the metal5 shield, and nine attempts did not win it back
+move after a step from 4.78 to 5.25 mV. The cause is the wiring that line A gained (65 fF),
+more than half of it to the metal5 shield, and nine attempts did not win it back
 (`doc/failures/inplace_settle_extracted.md`).
 
 `make mismatch` and `make crossings` ran on the extracted macro of commit
