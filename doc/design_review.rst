@@ -584,13 +584,15 @@ and the output stage in one layout (``layout/alcent_core.tcl``).
      - Medium
      - The shield covers the macro but is open over every MIM, the seven
        op-amp capacitors and the aggregator's three, with 1.5 um of
-       overlap. The kit's metal5 density rule (m5.pd.1d) asks for at least
-       24 percent cover on a whole chip, which the shield exceeds; it is
-       not run on a block. The shield still adds 37 fF to outa, outb and fb
+       overlap. The openings leave only 6 percent of the macro clear of
+       metal5, where the kit's rule m5.pd.1d asks at least 24 percent of a
+       chip to be clear. That rule is taken over the whole chip and is not
+       run on a block, and it stays open in ``signoff/pending``
+       (metal5_density). The shield still adds 37 fF to outa, outb and fb
        and 15 fF to each follower gate, and costs the in-place step about
        15 us (``doc/failures/inplace_settle_extracted.md``).
      - DRC of alcent_core; its extraction, which every whole-circuit bench
-       simulates
+       simulates; the density is open
 
 11. Planted faults
 ==================
