@@ -182,6 +182,20 @@ step-deck: all
 	@grep -E '^(settle_us|excursion_mv|overshoot_mv|gate[0-9]_us)_' \
 	  $(STEP_DECK)/spec/step_nodes/$(CORNER)/run.log
 
+# The step back from 7 after a 2 ms walk, at one corner (make walk-deck
+# CORNER=ss_0C_1v62, or AT=temp=70 for a crossing). signoff run skips the
+# bench, since no row reads it. Vout, vpd, inputs and gates of cells 4 to 7
+# are written to walk_nodes.txt beside the run log.
+AT        ?=
+WALK_DECK := build/walk_deck/$(CORNER)$(if $(AT),_$(subst =,,$(AT)))
+
+.PHONY: walk-deck
+
+walk-deck: all
+	$(SIGNOFF) sim $(CONFIG) walk_nodes --corner $(CORNER) $(if $(AT),--at $(AT)) --out $(WALK_DECK)
+	@grep -E '^(rise_us|settle_us|excursion_mv|overshoot_mv|in[0-9]_|gate[0-9]_us)' \
+	  $(WALK_DECK)/spec/walk_nodes/$(CORNER)/run.log
+
 # Gate-assist detector candidates on a ramp, with mismatch samples
 # (make detector-ramp CORNER=ss_0C_1v62 SAMPLES=24). signoff run skips the
 # bench, since no row reads it.
