@@ -196,6 +196,18 @@ walk-deck: all
 	@grep -E '^(rise_us|settle_us|excursion_mv|overshoot_mv|in[0-9]_|gate[0-9]_us)' \
 	  $(WALK_DECK)/spec/walk_nodes/$(CORNER)/run.log
 
+# One gate-assist variant of benches/assist_attempts.py against the macro as
+# drawn, on one bench at one corner (make assist-attempt ATTEMPT=A2
+# BENCH=walk_nodes CORNER=ff_70C_1v98, AT=temp=70 for a crossing). Runs
+# in build/attempts/.
+ATTEMPT ?= A1
+BENCH   ?= walk_nodes
+
+.PHONY: assist-attempt
+
+assist-attempt: all
+	python3 benches/assist_attempts.py $(ATTEMPT) $(BENCH) $(CORNER) $(AT)
+
 # Gate-assist detector candidates on a ramp, with mismatch samples
 # (make detector-ramp CORNER=ss_0C_1v62 SAMPLES=24). signoff run skips the
 # bench, since no row reads it.
