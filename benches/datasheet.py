@@ -406,6 +406,12 @@ def supply_table() -> list[str]:
     return lines
 
 
+def step_ends(name: str) -> tuple[str, str]:
+    step = name.removeprefix("settle_us_").removeprefix("walk_").removesuffix("_after2ms")
+    start, end = step.split("to")
+    return start, end
+
+
 def settle_table() -> list[str]:
     names = None
     found = {}
@@ -424,9 +430,10 @@ def settle_table() -> list[str]:
     lines = ["| Step | " + " | ".join(f"{corner} (us)" for corner in CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
     for name in names:
-        start, end = name.removeprefix("settle_us_").removesuffix("_after2ms").split("to")
+        start, end = step_ends(name)
         after = " (after 2 ms)" if name.endswith("_after2ms") else ""
-        lines.append(f"| {start} to {end}{after} | "
+        walk = "walk, " if name.startswith("settle_us_walk_") else ""
+        lines.append(f"| {walk}{start} to {end}{after} | "
                      + " | ".join(number(found[corner][name]) for corner in CORNERS) + " |")
     return lines
 
@@ -659,17 +666,23 @@ def plot_transfer(sweeps: dict[str, list[float]]) -> pathlib.Path:
 
 
 # Spot sequence and dwells of benches/tracking.sp
-TRACKING_ORDER    = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 5, 4, 3, 2, 3, 4, 3, 2, 1]
-TRACKING_DWELL_MS = [10, 10, 10, 10, 10, 10, 10, 10, 2, 2, 8, 8, 6, 2, 2, 2, 2, 6, 10]
+TRACKING_ORDER    = [1, 2, 3, 4, 5, 6, 7, 6, 5, 4, 5, 4, 3, 2, 3, 4, 3, 2, 1,
+                     2, 3, 4, 5, 6, 7, 6]
+TRACKING_DWELL_MS = [10, 10, 10, 10, 10, 10, 10, 10, 2, 2, 8, 8, 6, 2, 2, 2, 2, 6, 10,
+                     2, 2, 2, 2, 2, 2, 12]
+# Steps from this index on belong to the walk, which the bench names walk_
+TRACKING_WALK = 19
 
 
 def tracking_steps() -> list[str]:
     names = []
     for k in range(1, len(TRACKING_ORDER)):
-        name = f"settle_us_{TRACKING_ORDER[k - 1]}to{TRACKING_ORDER[k]}"
+        step = f"{TRACKING_ORDER[k - 1]}to{TRACKING_ORDER[k]}"
         if TRACKING_DWELL_MS[k - 1] < 5:
-            name += "_after2ms"
-        names.append(name)
+            step += "_after2ms"
+        if k >= TRACKING_WALK:
+            step = "walk_" + step
+        names.append("settle_us_" + step)
     return names
 
 
@@ -688,8 +701,7 @@ def plot_step() -> pathlib.Path:
     import numpy
     fig, (whole, zoom) = figure(1, 2)
     name = slowest_step()
-    start, end = (int(value) for value in
-                  name.removeprefix("settle_us_").removesuffix("_after2ms").split("to"))
+    start, end = (int(value) for value in step_ends(name))
     index = tracking_steps().index(name) + 1
     for corner in CORNERS:
         data = data_file("tracking", corner, "tracking_vout.txt")
@@ -707,7 +719,7 @@ def plot_step() -> pathlib.Path:
     zoom.axhspan(-1, 1, color="0.85", zorder=0, label="1 mV band")
     whole.set_xlabel("time (ms)")
     whole.set_ylabel("Vout (mV)")
-    whole.set_title("spot 1 to 7 and back, with 2 ms visits")
+    whole.set_title("spot 1 to 7 and back with 2 ms visits, then a 2 ms walk")
     whole.legend(loc="lower center")
     zoom.set_xlabel("time after the step (us)")
     zoom.set_ylabel("Vout - end of dwell (mV)")
@@ -860,6 +872,7 @@ def generated_part(images: list[pathlib.Path]) -> list[str]:
         "",
         "The table below gives the time for Vout to stay within 1 mV of its end-of-dwell value"
         " after each step of the tracking run (spot 1 to 7 and back with 2 ms visits, 10 ms before most steps,"
+        " then a walk 1 to 7 at 2 ms a position and the step back to 6,"
         f" {netlist_of('tracking', TYPICAL)}). The strobe period for 1 mV must exceed the"
         " slowest step.",
         "",
