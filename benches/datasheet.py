@@ -283,6 +283,10 @@ def spread(values: dict[str, float]) -> tuple[str, str, str]:
             number(max(values.values())))
 
 
+# Reading conditions that a row's limits text leaves out, by bench
+READ_AT = {"startup": "read 60 ms after a 100 us supply ramp, biases present"}
+
+
 def row_table() -> tuple[list[str], list[str]]:
     lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Netlist | Run |",
              "|---|---|---|---|---|---|---|---|"]
@@ -303,7 +307,8 @@ def row_table() -> tuple[list[str], list[str]]:
                     missed.append(f"{row['name']} at {corner}")
         least, typical, greatest = spread(per_corner)
         kinds = sorted({netlist_of(bench, corner) for corner in per_corner})
-        lines.append(f"| {row['about']} (`{row['name']}`) | {least} | {typical} | {greatest} |"
+        about = row["about"] + (f", {READ_AT[bench]}" if bench in READ_AT else "")
+        lines.append(f"| {about} (`{row['name']}`) | {least} | {typical} | {greatest} |"
                      f" {row.get('unit', '')} | {limit_text(row)} | {'; '.join(kinds)} |"
                      f" {bench} |")
     return lines, missed
