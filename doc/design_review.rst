@@ -593,6 +593,13 @@ and the output stage in one layout (``layout/alcent_core.tcl``).
        15 us (``doc/failures/inplace_settle_extracted.md``).
      - DRC of alcent_core; its extraction, which every whole-circuit bench
        simulates; the density is open
+   * - S1
+     - After a 2 ms walk the step back from 7 misses 350 us, and a
+       balanced lit cell dimmed tenfold overshoots 11.7 mV.
+     - High
+     - None found: five assist variants met the walk or the dimming, not
+       both.
+     - Open: tracking, dim deck (``doc/failures/walk_step_time.md``)
 
 11. Planted faults
 ==================

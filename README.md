@@ -13,7 +13,9 @@ A slew assist in each cell pulls the follower gate of an input that goes
 dark down to a clamp line, and the mirror gate is driven from outa with its
 charge returned to the integrating node. A step between adjacent inputs
 still moves Vout the wrong way by up to 5.2 mV and settles within 1 mV in
-375 to 432 us (section 2), against the project's 1 mV and 150 us. A floor
+548 to 650 us (section 2), against the project's 1 mV and 150 us. After a
+walk of 2 ms a position the step back takes 386 us from 10 to 90 percent at
+ff_70C_1v98, and misses the specification's 350 us. A floor
 of about 1.2 nA on the mirror-gate driver keeps the charge return in step
 with outa at dim light.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
@@ -52,12 +54,12 @@ the specification's pins, comes with its GDS and LEF.
 
 The table collects the spec tables of `signoff run` on `signoff/alcent.toml`,
 `signoff/alcent_array.toml` and `signoff/alcent_core.toml` from one
-`.ci/run` on a clean clone of commit a3caa9c with an empty HOME
-(2026-12-23, 12 min 50 s on 8 cores, exit 0, the three configurations run side by side; later commits change documents only). The array and macro
+`make test` of commit 878c9bf (2026-12-24, 30 min on 8 cores of a slower
+machine than the earlier runs, exit 0, the three configurations run side by side). The array and macro
 configurations end SIGNOFF PASS. The whole-circuit configuration ends
-SIGNOFF OPEN: every specification row and every planted fault passes, and
-the project rows on the step response, with their goal, stand unmet in
-`signoff/pending`. Every bench that holds the analog circuit runs on the
+SIGNOFF OPEN: every planted fault and every specification row but
+step_time passes, and step_time and the project rows on the step response,
+with their goal, stand unmet in `signoff/pending`. Every bench that holds the analog circuit runs on the
 C-only extraction of the drawn macro; the model bench also runs the leaf
 blocks from their schematics to fit the model's parameters. The corners are
 tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, and the centroid error takes 20
@@ -69,10 +71,10 @@ mismatch samples at each.
 | Least step between adjacent positions | at least 0.001 mV | 13.69 mV | ss_0C_1v62 | macro extracted |
 | Centroid error at typical without mismatch (stretch) | at most 0.9 mV | 0.73 mV | tt_27C_1v80 | macro extracted |
 | Settled tracking error, every corner | at most 4.5 mV | 0.79 mV | ss_0C_1v62 | macro extracted |
-| Step between adjacent positions, 10 to 90 % | at most 350 us | 274 us | ff_70C_1v98 | macro extracted |
+| Step between adjacent positions, 10 to 90 % | at most 350 us | 386.4 us, unmet | ff_70C_1v98, step back from 7 after a 2 ms walk | macro extracted |
 | Wrong-way move after a step (project row) | at most 1 mV | 5.25 mV, unmet | ff_70C_1v98 | macro extracted |
 | Overshoot after a step (project row) | at most 2 mV | 0.41 mV | ff_70C_1v98 | macro extracted |
-| 1 mV settling (project row, goal 100 us) | at most 150 us | 432 us, unmet | ff_70C_1v98 | macro extracted |
+| 1 mV settling (project row, goal 100 us) | at most 150 us | 650 us, unmet | ff_70C_1v98, step back from 7 after a 2 ms walk | macro extracted |
 | 1 mV settling, 100 pA spot and tenfold dimming (project row) | at most 1000 us | 1836 us, unmet | tt_27C_1v80, input 4 dimmed in place | macro extracted |
 | 1 mV settling, tenfold brightening in place (project row) | at most 150 us | 167 us, unmet | tt_27C_1v80, input 1 | macro extracted |
 | Wrong-way move, dim and in-place steps (project row) | at most 1 mV | 6.24 mV, unmet | tt_27C_1v80, input 4 brightened in place | macro extracted |
