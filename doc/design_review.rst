@@ -224,8 +224,9 @@ The case below was found by reading the plan, and held when simulated.
      - high
      - test_sweep also averages the supply current over the last 5 ms of
        each dwell and prints its rise over idle at each position. An
-       injected 1 nA raises it by about 6 nA (1 nA in the follower's
-       diode, 5 nA in the pair tail).
+       injected 1 nA raises it by at least 28.0 nA: 1 nA in the
+       follower's diode, five copies in the pair tail, and a copy of line
+       A that the aggregator's mirror driver adds to the buffer tail.
      - test_supply_rise (at least 3 nA, a row of the project's own), the
        planted fault dead_select (sel4 of the core wired to vss), which it
        catches at every corner, and the supply_rise cases of

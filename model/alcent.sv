@@ -6,8 +6,9 @@
 `timescale 1us / 1ns
 
 module alcent #(
-    // Defaults: `signoff sim signoff/alcent.toml model --corner tt_27C_1v80`
-    // (python3 benches/model.py), block runs on the leaf schematics
+    // Defaults: an earlier fit of the model bench at tt_27C_1v80 (python3
+    // benches/model.py), block runs on the leaf schematics; each run of the
+    // bench passes its own fit instead
     parameter real temp_c        = 27.0,
 
     // Divider taps as a fraction of vref_hi - vref_lo

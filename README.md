@@ -85,8 +85,8 @@ mismatch samples at each.
 | Output loop phase margin, 10 nA spot (project row) | at least 45 deg | 54.2 deg | ff_70C_1v98 | macro extracted |
 | Buffer loop phase margin, 1 nA and 10 nA | at least 45 deg | 83.5 deg | ff_70C_1v98 | macro extracted |
 | Mirror gate loop phase margin, 1 nA and 10 nA (project rows) | at least 45 deg | 52.8 deg | ff_70C_1v98, 10 nA spot | macro extracted |
-| Vout error after start-up | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | macro extracted |
-| Input node distance from vpd after start-up | at most 20 mV | 3.50 mV | ff_70C_1v98 | macro extracted |
+| Vout error after start-up, read 60 ms after a 100 us supply ramp | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | macro extracted |
+| Input node distance from vpd after start-up, read 60 ms after a 100 us supply ramp | at most 20 mV | 3.50 mV | ff_70C_1v98 | macro extracted |
 | Supply current, one input lit (project goal 100 nA) | at most 500 nA | 94.1 nA | tt_27C_1v80 | macro extracted |
 | Test-mode reading, each injection | at most 4.5 mV | 0.76 mV | ss_0C_1v62 | macro extracted, sequencer in Icarus |
 | Supply rise with each injection (project row) | at least 3 nA | 28.0 nA | ss_0C_1v62 | macro extracted, sequencer in Icarus |
@@ -95,7 +95,7 @@ mismatch samples at each.
 | Macro alone, static centroid | at most 4.5 mV | 0.77 mV | ss_0C_1v62 | macro extracted |
 | DRC (KLayout and Magic) and LVS of the array, the macro and alcent | clean, match | clean, match | | drawn |
 | Abstracts of alcent_core and alcent (size, pins, cover) | pass | pass | | LEF |
-| Model against transistors (project goal 0.3 mV) | at most 1 mV | 0.015 mV | tt_27C_1v80 | model against macro extracted |
+| Model against transistors, with the parameters that the model bench fits in the same run (project goal 0.3 mV) | at most 1 mV | 0.015 mV | tt_27C_1v80 | model against macro extracted |
 | Sequencer bench around the model, failed checks | none | 0 | one run | RTL and model in Icarus |
 | Sequencer outputs unknown after reset | none | 0 | one run | RTL in Icarus |
 | Sequencer layout, routing and antenna violations | none | 0 | one run | sky130hd, routed |
