@@ -17,7 +17,7 @@ xoff sel1 sel2 sel3 sel4 sel5 sel6 sel7 idle vdd 0  bench_test_off
 * 6 7 and back to 6, 1 us edges. Every position holds 10 ms on the way up.
 * On the way down, 2 ms visits make steps that follow a 2 ms dwell in both
 * directions, and some dwells are cut to 6 or 8 ms. The walk holds 2 ms on
-* each position, so that every cell it passes is still out of balance at
+* each position, so that the cells it passes get no time to balance before
 * the step back from 7, and ends with 12 ms on 6.
 i1 in1 0 pwl(0 1n 10m 1n 10.001m 10p 120m 10p 120.001m 1n
 + 130m 1n 130.001m 10p)

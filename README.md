@@ -190,6 +190,8 @@ was extracted. On the drawn macro `make mismatch` took 32 min and
 | `make sequencer-flow` | the sequencer through the flow, `build/flow/` | about 1 min |
 | `make check-measure` | measurement scripts against `tests/cases/` | about 15 s |
 | `make step-deck CORNER=...` | three steps with the inputs, A and B lines and gates of cells 5 to 7 saved, `build/step_deck/` | about 30 s |
+| `make walk-deck CORNER=...` | the step back after a 2 ms walk, with the inputs and gates of cells 4 to 7 saved, `build/walk_deck/` | about 3 min |
+| `make assist-attempt ATTEMPT=A1..A5 BENCH=... CORNER=...` | one gate-assist variant of `doc/failures/walk_step_time.md` against the macro as drawn, on the walk deck, the step bench or the dim deck, printed | 6 to 10 min |
 | `make blocks` | the five output-stage blocks drawn alone, `build/blocks/` | about 10 s |
 | `make detector-ramp CORNER=... SAMPLES=24` | trip spread and decision time of three gate-assist detector candidates, printed | about 10 s |
 
