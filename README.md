@@ -15,7 +15,8 @@ charge returned to the integrating node. A step between adjacent inputs
 still moves Vout the wrong way by up to 5.2 mV and settles within 1 mV in
 548 to 650 us (section 2), against the project's 1 mV and 150 us. After a
 walk of 2 ms a position the step back takes 386 us from 10 to 90 percent at
-ff_70C_1v98, and misses the specification's 350 us. A floor
+ff_70C_1v98 and 415 us at the crossing ss_70C_1v62, and misses the
+specification's 350 us (`doc/failures/walk_step_time.md`). A floor
 of about 1.2 nA on the mirror-gate driver keeps the charge return in step
 with outa at dim light.
 A test mode steers a 1 nA copy of a bench current into any one input, stepped
@@ -114,16 +115,21 @@ move after a step from 4.78 to 5.25 mV. The cause is the wiring that line A gain
 more than half of it to the metal5 shield, and nine attempts did not win it back
 (`doc/failures/inplace_settle_extracted.md`).
 
-`make mismatch` and `make crossings` ran on the extracted macro of commit
-59c7e6a, the circuit of the CI run, with each other sharing the cores.
-`make mismatch` gives 3.27 mV at worst over 200 samples a corner
-(`doc/mismatch.md`), and every crossing in `doc/crossings.md` meets every
-row but the step rows. `make oppoint` and `make datasheet` were not rerun
+`make mismatch` ran on the extracted macro of commit 59c7e6a, the same
+circuit as the run above, and gives 3.27 mV at worst over 200 samples a
+corner (`doc/mismatch.md`). `make crossings` ran on the extracted macro of
+commit 878c9bf, and every crossing in `doc/crossings.md` meets every row
+but the step rows and step_time, whose step back after the walk takes
+414.9 us at ss_70C_1v62, 399.5 us at ff_70C_1v98 with high passives and
+389.1 us at ff_70C_1v62. `make oppoint` and `make datasheet` were not rerun
 on the macro: `doc/operating_point.md` comes from commit 7245326 and
 `doc/datasheet.md` from commit dcd4050, so their figures are those of the
 circuit before the driver floor, with the output stage from its
 schematics.
-`signoff/pending` lists what is open: the step rows, the two-way gate
+`signoff/pending` lists what is open: step_time after the walk, which five
+gate-assist attempts could not meet without breaking the tenfold dimming in
+place, that dimming fault itself once the lit cell is balanced, the step
+rows, the two-way gate
 assist that is meant to close them (three detector candidates of
 `make detector-ramp` fell short), the trip coupling left in the cell, the
 integrator's time constant (39 to 46 us against 25 us), and the metal5

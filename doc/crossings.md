@@ -38,7 +38,7 @@ typical corner alone are left out, the ibias crossings included.
 | centroid_error | centroid | at most 4.5 mV | 3.078 | 3.234 | 3.077 | 3.248 | 3.103 | 3.132 | 3.132 |
 | monotonic | centroid | at least 0.001 mV | 13.71 | 13.69 | 13.71 | 13.68 | 13.7 | 13.71 | 13.71 |
 | tracking | tracking | at most 4.5 mV | 0.7363 | 0.7962 | 0.747 | 0.8086 | 0.7618 | 0.7278 | 0.7358 |
-| step_time | tracking | at most 350 us | 280.7 | 233.1 | 240.1 | 231 | 292.9 | 265.6 | 240 |
+| step_time | tracking | at most 350 us | 414.9 (missed) | 283.7 | 389.1 (missed) | 305.2 | 399.5 (missed) | 336.6 | 335.6 |
 | phase_margin | input_loop | at least 45 deg | 64 | 59.68 | 59.61 | 59.53 | 64.09 | 68.09 | 56.92 |
 | output_phase_margin | output_loop | at least 45 deg | 77.4 | 77.65 | 72.91 | 76.62 | 78.13 | 75.05 | 80.29 |
 | buffer_phase_margin | output_loop | at least 45 deg | 84.66 | 83.81 | 84.21 | 84.35 | 84.22 | 84.44 | 83.99 |
@@ -46,13 +46,13 @@ typical corner alone are left out, the ibias crossings included.
 | startup_inputs | startup | at most 20 mV | 1.425 | 2.002 | 1.769 | 0.8347 | 3.498 | 1.583 | 1.474 |
 | step_excursion | tracking | at most 1 mV | 3.538 (missed) | 2.902 (missed) | 5.443 (missed) | 2.494 (missed) | 3.461 (missed) | 2.522 (missed) | 2.53 (missed) |
 | step_overshoot | tracking | at most 2 mV | 0.3337 | 0.354 | 0.3714 | 0.3369 | 0.3638 | 0.3305 | 0.3919 |
-| settle_time | tracking | at most 150 us | 441.3 (missed) | 366.3 (missed) | 426.8 (missed) | 373.9 (missed) | 434.8 (missed) | 431.3 (missed) | 432.9 (missed) |
+| settle_time | tracking | at most 150 us | 708.2 (missed) | 463.3 (missed) | 664.8 (missed) | 505.7 (missed) | 670.4 (missed) | 552.6 (missed) | 546.2 (missed) |
 | mirror_phase_margin | output_loop | at least 45 deg | 63.19 | 58.08 | 59.6 | 58.95 | 62.85 | 59.84 | 61.92 |
 | mirror_phase_margin_10na | output_loop | at least 45 deg | 55.97 | 52.08 | 53.25 | 53.55 | 54.93 | 54.2 | 53.49 |
 | output_phase_margin_10na | output_loop | at least 45 deg | 60.08 | 50.07 | 53.44 | 49.71 | 60.37 | 53.77 | 57.26 |
 | buffer_phase_margin_10na | output_loop | at least 45 deg | 84.96 | 84.1 | 83.62 | 83.31 | 85.1 | 84.65 | 84.65 |
 | phase_margin_10na | input_loop | at least 45 deg | 88.51 | 87.87 | 88.1 | 87.89 | 88.5 | 88.29 | 88.16 |
-| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 441.3 | 366.3 | 426.8 | 373.9 | 434.8 | 431.3 | 432.9 |
+| Settling within 1 mV, worst step (settle_us, us) | tracking | none | 708.2 | 463.3 | 664.8 | 505.7 | 670.4 | 552.6 | 546.2 |
 
 ## 3. Runs
 
