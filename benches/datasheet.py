@@ -202,12 +202,15 @@ def netlist_of(bench: str, corner: str) -> str:
 
 
 def circuit_netlist(folder) -> str:
-    """The drawn macro extracted, or the circuit from its schematics."""
+    """The drawn macro or array extracted, or the circuit from its schematics.
+    The array bench of signoff/alcent_array.toml holds the array alone."""
     if (folder / "alcent_core.spice").is_file():
         return "macro extracted"
     if (folder / "alcent_core.schematic.spice").is_file():
         return "schematic"
-    raise DatasheetError(f"no netlist of alcent_core in {folder}")
+    if (folder / "alcent_array.spice").is_file():
+        return "array extracted"
+    raise DatasheetError(f"no netlist of alcent_core or alcent_array in {folder}")
 
 
 def data_file(bench: str, corner: str, name: str):
@@ -855,9 +858,9 @@ def generated_part(images: list[pathlib.Path]) -> list[str]:
         " tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98. Each entry is the worst value of the row at"
         " one corner, typical is tt_27C_1v80, and min and max are the least and greatest of"
         " the three corners. A row that runs once (logic and flow) gives its value as typical."
-        " The netlist column says what was simulated. With the array extracted, the seven"
-        " cells and the divider ran from the C-only extraction of the drawn array, and the"
-        " aggregator, buffer, bias and injector from their schematics."
+        " The netlist column says what was simulated. With the macro extracted, the whole"
+        " analog circuit ran from the C-only extraction of the drawn macro alcent_core; the"
+        " array bench runs the drawn array alone."
         f" {verdict}",
         "",
         *rows,
@@ -899,11 +902,11 @@ def generated_part(images: list[pathlib.Path]) -> list[str]:
         "Each curve is drawn from the runs of section 9. The transfer curve moves the spot in"
         " tenths of a pitch, sharing 1 nA of light between the two nearest inputs by distance"
         " over 10 pA on every input. The model gives the curve and the transistors (centroid"
-        " bench, array extracted) the points at the seven inputs.",
+        f" bench, {netlist_of('centroid', TYPICAL)}) the points at the seven inputs.",
         "",
         "![Vout against spot position](datasheet_transfer.png)",
         "",
-        "The step response is the tracking run on the extracted array. The right panel shows"
+        f"The step response is the tracking run ({netlist_of('tracking', TYPICAL)}). The right panel shows"
         " the step with the longest settling at any corner, with its whole swing.",
         "",
         "![Step response](datasheet_step.png)",

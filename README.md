@@ -121,11 +121,12 @@ corner (`doc/mismatch.md`). `make crossings` ran on the extracted macro of
 commit 878c9bf, and every crossing in `doc/crossings.md` meets every row
 but the step rows and step_time, whose step back after the walk takes
 414.9 us at ss_70C_1v62, 399.5 us at ff_70C_1v98 with high passives and
-389.1 us at ff_70C_1v62. `make oppoint` and `make datasheet` were not rerun
-on the macro: `doc/operating_point.md` comes from commit 7245326 and
-`doc/datasheet.md` from commit dcd4050, so their figures are those of the
-circuit before the driver floor, with the output stage from its
-schematics.
+389.1 us at ff_70C_1v62. `make datasheet` ran on the extracted macro of commit 9047107, its
+tracking runs and one test_sweep run again on commit 6759991, the same
+circuit. `make oppoint` was not rerun on the macro:
+`doc/operating_point.md` comes from commit 7245326, so its figures are
+those of the circuit before the driver floor, with the output stage from
+its schematics.
 `signoff/pending` lists what is open: step_time after the walk, which five
 gate-assist attempts could not meet without breaking the tenfold dimming in
 place, that dimming fault itself once the lit cell is balanced, the step
@@ -181,7 +182,10 @@ The targets below run outside CI and rewrite their records in `doc/`. The
 times are from an idle machine on an earlier revision, before the macro
 was extracted. On the drawn macro `make mismatch` took 32 min and
 `make crossings` 35 min, run side by side, so they are not idle times.
-`make oppoint` and `make datasheet` were not run on it.
+With the tracking walk, on a machine that ran the old tracking bench in
+12.6 min against about 5 min before, `make crossings` took 74 min and
+`make datasheet` 76 min, side by side. `make oppoint` was not run on the
+macro.
 
 | Target | Record | Run time on 8 cores |
 |---|---|---|
