@@ -60,7 +60,10 @@ machine than the earlier runs, exit 0, the three configurations run side by side
 configurations end SIGNOFF PASS. The whole-circuit configuration ends
 SIGNOFF OPEN: every planted fault and every specification row but
 step_time passes, and step_time and the project rows on the step response,
-with their goal, stand unmet in `signoff/pending`. Every bench that holds the analog circuit runs on the
+with their goal, stand unmet in `signoff/pending`. A `.ci/run` on a clean
+clone of commit 6759991 with an empty HOME ended with exit 0 and the same
+verdicts in 37 min 15 s on the same machine, part of it beside a datasheet
+run; later commits change the datasheet, its generator and this file only. Every bench that holds the analog circuit runs on the
 C-only extraction of the drawn macro; the model bench also runs the leaf
 blocks from their schematics to fit the model's parameters. The corners are
 tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, and the centroid error takes 20
