@@ -18,8 +18,8 @@ op-amp has raised the follower gate by only about 60 mV at its 30 mV/ms.
 Its follower keeps feeding the pair tail until in7 has climbed back, which
 takes some 350 us, and the slew assist cannot trip before in7 passes vpd.
 Inputs 4, 5 and 6, which the walk passed, sit 17, 30 and 34 mV above vpd
-with their gates on the clamp line, so they weigh less than 10 pA and hold
-Vout on the side that it is leaving.
+while the op-amps draw their gates down, so they weigh less than 10 pA and
+hold Vout on the side that it is leaving.
 
 ## Attempts
 
@@ -33,7 +33,7 @@ overshoot of the dim deck (`benches/dim_nodes.sp`), in which input 1 is
 dimmed tenfold from a balanced input loop. The project bounds the step
 bench's overshoot at 2 mV.
 
-| Attempt | Walk, tt_27C_1v80 | Step bench 1down overshoot | Dim deck overshoot |
+| Attempt | Walk, tt_27C_1v80 | Step bench 1down overshoot, tt_27C_1v80 | Dim deck overshoot, tt_27C_1v80 |
 |---|---|---|---|
 | none (the macro as drawn) | 369.1 us | 0 mV (worst step 1.07 mV) | 11.71 mV |
 | A1. pull-up on a pair of its own: half a copy of the follower current into the gate while the input is 24 mV below vpd | 297.1 us | 10.53 mV | 11.63 mV |
